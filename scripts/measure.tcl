@@ -1,0 +1,283 @@
+namespace eval measure {
+    variable segment 0.075      ;# half of an A segment, V differential
+    variable full_scale 0.6     ;# V differential
+    variable backend_range 0.6  ;# residue range of the backend, V differential
+}
+
+# INPUT
+
+proc measure::read_log {path} {
+    if {![file readable $path]} {
+        error "no simulation log at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Lines that start with the tag, as lists of numbers. A marker word in the line may be named in skip.
+proc measure::records {text tag {skip {}}} {
+    set found {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        set numbers {}
+        foreach word [lrange $words 1 end] {
+            if {$word in $skip} {
+                continue
+            }
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "garbled $tag record: $line"
+            }
+            lappend numbers [expr {double($word)}]
+        }
+        lappend found $numbers
+    }
+    if {![llength $found]} {
+        error "no $tag record in the simulation log"
+    }
+    return $found
+}
+
+proc measure::require_fields {records count tag} {
+    foreach record $records {
+        if {[llength $record] != $count} {
+            error "$tag record has [llength $record] fields, not $count: $record"
+        }
+    }
+}
+
+# RECONSTRUCTION
+
+proc measure::ones {voltages threshold} {
+    set count 0
+    foreach voltage $voltages {
+        if {$voltage > $threshold} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# DAC level of a half for k ones: odd multiples of 75 mV for A, even ones for B.
+proc measure::dac_level {half ones} {
+    variable segment
+    switch -- $half {
+        A {return [expr {(2 * $ones - 7) * $segment}]}
+        B {return [expr {(2 * $ones - 8) * $segment}]}
+        default {error "unknown half $half"}
+    }
+}
+
+proc measure::clip {value limit} {
+    return [expr {max(-$limit, min($limit, $value))}]
+}
+
+# Input error of one half: Vdac + Vres/4 - Vin, residue clipped to the backend range.
+proc measure::reconstruction_error {half vin residue ones} {
+    variable backend_range
+    set estimate [expr {[dac_level $half $ones] + [clip $residue $backend_range] / 4.0}]
+    return [expr {$estimate - $vin}]
+}
+
+proc measure::worst_abs {values} {
+    if {![llength $values]} {
+        error "no values to take the worst of"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# Mean supply current plus the mean absolute current of each reference port, all drawn at the nominal supply.
+proc measure::power_mw {vdd_current refp_current refn_current vcm_current volts} {
+    foreach current [list $vdd_current $refp_current $refn_current $vcm_current] {
+        if {$current < 0} {
+            error "a mean drawn current is negative ($current A)"
+        }
+    }
+    return [expr {1e3 * $volts * ($vdd_current + $refp_current + $refn_current + $vcm_current)}]
+}
+
+# COMPLEX NUMBERS AS {re im}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc measure::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc measure::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+proc measure::cangle {a} {
+    return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / acos(-1)}]
+}
+
+# LOOP GAIN
+
+# Loop gain from a series voltage injection (run 1: voltage at the load side vy1, current into the load i1)
+# and a shunt current injection (run 2: voltage at the break v2), each of unit amplitude:
+# Zl = vy1/i1, Zs = v2/vy1, E = 1 + Zs/Zl - 1/vy1 and T = -E Zl/(Zs + Zl).
+proc measure::injected_loop_gain {vy1 i1 v2} {
+    set ratio [cdiv [cmul $v2 $i1] [cmul $vy1 $vy1]]
+    set gain [cadd [cadd {1.0 0.0} $ratio] [cmul {-1.0 0.0} [cdiv {1.0 0.0} $vy1]]]
+    set result [cdiv $gain [cadd {1.0 0.0} $ratio]]
+    return [list [expr {-[lindex $result 0]}] [expr {-[lindex $result 1]}]]
+}
+
+# Phase margin where the magnitude of the loop gain crosses one, interpolated in log frequency.
+proc measure::phase_margin {frequencies gains} {
+    if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 2} {
+        error "phase margin needs matching frequencies and gains"
+    }
+    set phases {}
+    set previous 0.0
+    foreach gain $gains {
+        set angle [cangle $gain]
+        while {$angle - $previous > 180.0} {set angle [expr {$angle - 360.0}]}
+        while {$angle - $previous < -180.0} {set angle [expr {$angle + 360.0}]}
+        lappend phases $angle
+        set previous $angle
+    }
+    if {[cabs [lindex $gains 0]] <= 1.0} {
+        error "the loop gain is below one at the lowest frequency, [lindex $frequencies 0] Hz"
+    }
+    for {set k 1} {$k < [llength $gains]} {incr k} {
+        set high [cabs [lindex $gains [expr {$k - 1}]]]
+        set low [cabs [lindex $gains $k]]
+        if {$low <= 1.0} {
+            set share [expr {log($high) / (log($high) - log($low))}]
+            set phase [expr {[lindex $phases [expr {$k - 1}]] + $share * ([lindex $phases $k] - [lindex $phases [expr {$k - 1}]])}]
+            set f1 [lindex $frequencies [expr {$k - 1}]]
+            set f2 [lindex $frequencies $k]
+            set crossing [expr {exp(log($f1) + $share * (log($f2) - log($f1)))}]
+            return [list [expr {180.0 + $phase}] $crossing]
+        }
+    }
+    error "the loop gain stays above one up to [lindex $frequencies end] Hz"
+}
+
+# THRESHOLDS
+
+# Threshold of a comparator on a rising ramp: midway between the last input decided low and the first decided high.
+proc measure::ramp_threshold {inputs decisions} {
+    if {[llength $inputs] != [llength $decisions] || [llength $inputs] < 2} {
+        error "a ramp needs matching inputs and decisions"
+    }
+    set last_low {}
+    for {set k 0} {$k < [llength $inputs]} {incr k} {
+        if {$k > 0 && [lindex $inputs $k] <= [lindex $inputs [expr {$k - 1}]]} {
+            error "the ramp does not rise at sample $k"
+        }
+        if {[lindex $decisions $k]} {
+            if {$last_low eq ""} {
+                error "the comparator is already high at the start of the ramp"
+            }
+            return [expr {($last_low + [lindex $inputs $k]) / 2.0}]
+        }
+        set last_low [lindex $inputs $k]
+    }
+    error "the comparator never decides high on the ramp"
+}
+
+# Distance of each B threshold (odd j) from midway between its A neighbours, or the full-scale edge.
+# thresholds holds the 15 measured thresholds for j = -7 to 7, in volts.
+proc measure::b_midpoint_errors {thresholds} {
+    variable full_scale
+    if {[llength $thresholds] != 15} {
+        error "15 thresholds are needed, not [llength $thresholds]"
+    }
+    set errors {}
+    for {set j -7} {$j <= 7} {incr j 2} {
+        set below [expr {$j == -7 ? -$full_scale : [lindex $thresholds [expr {$j + 6}]]}]
+        set above [expr {$j == 7 ? $full_scale : [lindex $thresholds [expr {$j + 8}]]}]
+        lappend errors [expr {[lindex $thresholds [expr {$j + 7}]] - ($below + $above) / 2.0}]
+    }
+    return $errors
+}
+
+proc measure::offsets {thresholds} {
+    variable segment
+    set result {}
+    set j -7
+    foreach threshold $thresholds {
+        lappend result [expr {$threshold - $j * $segment}]
+        incr j
+    }
+    return $result
+}
+
+proc measure::rms {values} {
+    if {![llength $values]} {
+        error "no values for an rms"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+proc measure::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Records whose first words after the tag are labels, as {labels numbers} pairs.
+proc measure::labelled_records {text tag labels} {
+    set found {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        if {[llength $words] <= $labels + 1} {
+            error "short $tag record: $line"
+        }
+        set numbers {}
+        foreach word [lrange $words [expr {$labels + 1}] end] {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "garbled $tag record: $line"
+            }
+            lappend numbers [expr {double($word)}]
+        }
+        lappend found [list [lrange $words 1 $labels] $numbers]
+    }
+    if {![llength $found]} {
+        error "no $tag record in the simulation log"
+    }
+    return $found
+}
+
+# NOISE
+
+# Input-referred noise of a half: the held summing-node noise (differential, V rms) as charge over Cs,
+# and the residue noise (differential, V rms) over the stage gain, added in power.
+proc measure::input_noise {kt held sampling_capacitance residue gain} {
+    if {$held <= 0 || $residue <= 0 || $sampling_capacitance <= 0 || $gain <= 0} {
+        error "noise figures must be positive"
+    }
+    set sampled [expr {2.0 * $kt / ($held * $sampling_capacitance)}]
+    set amplified [expr {$residue / $gain}]
+    return [expr {hypot($sampled, $amplified)}]
+}

@@ -1,0 +1,15 @@
+package require tcltest
+namespace import ::tcltest::*
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {}
+
+# The last call holds the totals of every file, so the run ends on one summary line.
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+runAllTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -30,41 +30,42 @@ XLQ Q 0 sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
 XLQB QB 0 sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
 
 * INPUT STEPS
-* Conversion m (from 2) samples slot m - 2. The first run steps 4 mV a conversion over +-32 mV
-* around 525 mV; the second walks 16 steps of 1 mV from 7.5 mV below the coarse threshold.
+* Conversion m samples slot m - 1, and conversion 0 only settles the circuit. The first run steps
+* 8 mV a conversion over +-32 mV around 525 mV; the second walks 12 steps of 1 mV from 5.5 mV below
+* the middle of the step where the first one flipped.
 .param fine=0 center=0.525
-.func slot(t) {max(0, floor((t - 60n)/100n) - 1)}
-.func vin(t) {fine == 0 ? 0.525 - 32m + 4m*slot(t) : center - 7.5m + 1m*min(15, slot(t))}
+.func slot(t) {max(0, floor((t - 60n)/100n))}
+.func vin(t) {fine == 0 ? 0.525 - 32m + 8m*min(8, slot(t)) : center - 5.5m + 1m*min(11, slot(t))}
 BINP INP_SRC 0 V = {0.9 + 0.5*vin(time)}
 BINN INN_SRC 0 V = {0.9 - 0.5*vin(time)}
 RINP INP_SRC INP 50
 RINN INN_SRC INN 50
 
-.option klu
+.option klu trtol=2
 
 .control
-save v(inp) v(inn) v(q) v(vdd)
+save v(inp_src) v(inn_src) v(q) v(vdd)
 
 * COARSE STEPS
-tran 1n 1.905u
-linearize v(inp) v(inn) v(q) v(vdd)
+tran 1n 1.005u
+linearize v(inp_src) v(inn_src) v(q) v(vdd)
 let dt = time[1] - time[0]
 let half = v(vdd)[0]/2
-let m = 2
+let m = 1
 let found = 0
-while m < 19
+while m < 10
   let ic = floor(((m + 1)*100n - 1n)/dt + 0.5)
   if v(q)[ic] > half
-    let is = floor((50n + m*100n)/dt + 0.5)
-    let found = v(inp)[is] - v(inn)[is] - 2m
-    if m = 2
+    let is = floor((45n + m*100n)/dt + 0.5)
+    let found = v(inp_src)[is] - v(inn_src)[is] - 4m
+    if m = 1
       echo "Error: the comparator is high from the first coarse step"
     end
     break
   end
   let m = m + 1
 end
-if m = 19
+if m = 10
   echo "Error: the comparator never trips in its coarse window"
 end
 echo "coarse $&found"
@@ -73,14 +74,14 @@ echo "coarse $&found"
 alterparam fine = 1
 alterparam center = $&found
 reset
-tran 1n 1.805u
-linearize v(inp) v(inn) v(q)
+tran 1n 1.305u
+linearize v(inp_src) v(inn_src) v(q)
 let dt = time[1] - time[0]
-let m = 2
-while m < 18
-  let is = floor((50n + m*100n)/dt + 0.5)
+let m = 1
+while m < 13
+  let is = floor((45n + m*100n)/dt + 0.5)
   let ic = floor(((m + 1)*100n - 1n)/dt + 0.5)
-  let vin = v(inp)[is] - v(inn)[is]
+  let vin = v(inp_src)[is] - v(inn_src)[is]
   let decided = v(q)[ic]
   echo "decision $&m $&vin $&decided"
   let m = m + 1

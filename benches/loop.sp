@@ -1,4 +1,6 @@
 loop: amplify-loop and common-mode loop gain of both halves, by double injection
+.include ../design/mdac_a.spice
+.include ../design/mdac_b.spice
 * Both MDACs sample once and are then held in amplify. Each differential loop is broken at its
 * OUT/FB pins and each common-mode loop at its CMO/CMI pins. A first run injects a voltage in
 * series at every break, a second one a current into the driving side; 13 tones from 5 MHz to
@@ -93,7 +95,7 @@ save v(outpa) v(outna) v(fbpa) v(fbna) v(midpa) v(midna) v(cmoa) v(cmia) v(midca
 + v(vdd) v(vcmi) v(xmdaca.xota.xcore.tail) v(xmdacb.xota.xcore.tail)
 
 * TAIL HEADROOM IN AMPLIFY
-tran 20p 600n
+tran 50p 600n
 let drop_a = v(vdd) - v(xmdaca.xota.xcore.tail)
 let drop_b = v(vdd) - v(xmdacb.xota.xcore.tail)
 meas tran headroom_a find drop_a at=95n
@@ -140,7 +142,7 @@ end
 alterparam volts = 0
 alterparam amps = 1
 reset
-tran 20p 600n
+tran 50p 600n
 linearize
 let first = floor(200n/(time[1] - time[0]) + 0.5)
 let last = first + floor(400n/(time[1] - time[0]) + 0.5) - 1

@@ -1,4 +1,6 @@
 noise: input-referred noise of each half, an estimate from .noise in sampling and in amplify
+.include ../design/mdac_a.spice
+.include ../design/mdac_b.spice
 * ngspice has no periodic noise analysis, so each phase is taken as a still circuit. Sampling
 * gives the noise that the summing node holds when PH1E opens, amplify the amplifier's own noise
 * at the residue. Both halves are held with four units high, at zero residue.
@@ -25,11 +27,11 @@ XCVCMI VCMI 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCVPRE VPRE 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * INPUTS AT ZERO RESIDUE
-VINA INPA_SRC INNA_SRC 0.075
+VINA INPA_SRC INNA_SRC dc 0.075 ac 1
 VINCMA INNA_SRC 0 {0.9 - 0.0375}
 RINPA INPA_SRC INPA 50
 RINNA INNA_SRC INNA 50
-VINB INPB_SRC INNB_SRC 0
+VINB INPB_SRC INNB_SRC dc 0 ac 1
 VINCMB INNB_SRC 0 0.9
 RINPB INPB_SRC INPB 50
 RINNB INNB_SRC INNB 50

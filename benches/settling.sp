@@ -8,33 +8,44 @@ VCLK CLK_SRC 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
 RCLK CLK_SRC CLK 50
 
 * INPUT STEPS
-* Conversions 2 to 9 swing one half's residue between about -280 mV and +280 mV each time:
-* +-445 mV for A, then +-370 mV for B. Each step lands 10 ns into the amplify phase before.
+* Conversions 2 to 9 swing one half's residue between about -250 mV and +250 mV each time:
+* +-438 mV for A, then +-363 mV for B. Each input keeps 12 mV from the nearest threshold, so both
+* runs take the same decisions. Each step lands 10 ns into the amplify phase before.
 .param skip=2
 .func slot(t) {floor((t - period/2 - 10n)/period) + 1 - skip}
-.func level(n) {n < 0 ? 0 : n == 0 ? 0.445 : n == 1 ? -0.445 : n == 2 ? 0.445 : n == 3 ? -0.445 : n == 4 ? 0.37 : n == 5 ? -0.37 : n == 6 ? 0.37 : -0.37}
+.func level(n) {n < 0 ? 0 : n == 0 ? 0.438 : n == 1 ? -0.438 : n == 2 ? 0.438 : n == 3 ? -0.438 : n == 4 ? 0.363 : n == 5 ? -0.363 : n == 6 ? 0.363 : -0.363}
 BINP INP_SRC 0 V = {0.9 + 0.5*level(slot(time))}
 BINN INN_SRC 0 V = {0.9 - 0.5*level(slot(time))}
 RINP INP_SRC INP 50
 RINN INN_SRC INN 50
 
-.option klu
+.option klu trtol=2
 
 .control
-save v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(inp) v(inn)
+save v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(inp_src) v(inn_src)
++ v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 
 * NORMAL PHASES
 tran 1n 1.005u
-linearize
+linearize v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(inp_src) v(inn_src) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
++ v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 let dt = time[1] - time[0]
 let m = 2
 while m < 10
   let ir = floor(((m + 1)*100n - 1n)/dt + 0.5)
-  let is = floor((50n + m*100n)/dt + 0.5)
-  let vin = v(inp)[is] - v(inn)[is]
+  let is = floor((45n + m*100n)/dt + 0.5)
+  let vin = v(inp_src)[is] - v(inn_src)[is]
   let ra = v(resp_a)[ir] - v(resn_a)[ir]
   let rb = v(resp_b)[ir] - v(resn_b)[ir]
-  echo "normal $&m $&vin $&ra $&rb"
+  let ka = 0
+  let kb = 0
+  foreach bit 0 1 2 3 4 5 6
+    let ka = ka + (v(ta$bit)[ir] gt 0.9)
+  end
+  foreach bit 0 1 2 3 4 5 6 7
+    let kb = kb + (v(tb$bit)[ir] gt 0.9)
+  end
+  echo "normal $&m $&vin $&ra $&rb $&ka $&kb"
   let m = m + 1
 end
 
@@ -42,16 +53,25 @@ end
 alterparam period=200n
 reset
 tran 1n 2.01u
-linearize
+linearize v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(inp_src) v(inn_src) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
++ v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 let dt = time[1] - time[0]
 let m = 2
 while m < 10
   let ir = floor(((m + 1)*200n - 1n)/dt + 0.5)
-  let is = floor((100n + m*200n)/dt + 0.5)
-  let vin = v(inp)[is] - v(inn)[is]
+  let is = floor((95n + m*200n)/dt + 0.5)
+  let vin = v(inp_src)[is] - v(inn_src)[is]
   let ra = v(resp_a)[ir] - v(resn_a)[ir]
   let rb = v(resp_b)[ir] - v(resn_b)[ir]
-  echo "reference $&m $&vin $&ra $&rb"
+  let ka = 0
+  let kb = 0
+  foreach bit 0 1 2 3 4 5 6
+    let ka = ka + (v(ta$bit)[ir] gt 0.9)
+  end
+  foreach bit 0 1 2 3 4 5 6 7
+    let kb = kb + (v(tb$bit)[ir] gt 0.9)
+  end
+  echo "reference $&m $&vin $&ra $&rb $&ka $&kb"
   let m = m + 1
 end
 .endc

@@ -18,10 +18,10 @@ BINN INN_SRC 0 V = {0.9 - 0.5*(first + step*index(time))}
 RINP INP_SRC INP 50
 RINN INN_SRC INN 50
 
-.option klu
+.option klu trtol=2
 
 .control
-save v(inp) v(inn) v(resp_a) v(resn_a) v(resp_b) v(resn_b)
+save v(inp_src) v(inn_src) v(resp_a) v(resn_a) v(resp_b) v(resn_b)
 + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm)
@@ -40,15 +40,15 @@ echo "supply $&mean_vdd $&mean_refp $&mean_refn $&mean_vcm"
 
 * ONE RECORD A CONVERSION
 * Input at the sampling edge, codes and residues 1 ns before the clock edge that ends amplify.
-linearize v(inp) v(inn) v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
+linearize v(inp_src) v(inn_src) v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 let dt = time[1] - time[0]
 let m = 3
 while m < 67
-  let is = floor((50n + m*100n)/dt + 0.5)
+  let is = floor((45n + m*100n)/dt + 0.5)
   let ic = floor(((m + 1)*100n - 1n)/dt + 0.5)
   let ir = floor(((m + 1)*100n - 1n)/dt + 0.5)
-  let vin = v(inp)[is] - v(inn)[is]
+  let vin = v(inp_src)[is] - v(inn_src)[is]
   let ra = v(resp_a)[ir] - v(resn_a)[ir]
   let rb = v(resp_b)[ir] - v(resn_b)[ir]
   let a0 = v(ta0)[ic]

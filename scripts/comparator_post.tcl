@@ -1,16 +1,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set text [measure::read_log [file join $env(SIGNOFF_DIR) run.log]]
-set decisions [measure::records $text decision]
-measure::require_fields $decisions 3 decision
-
-set inputs {}
-set highs {}
-foreach record $decisions {
-    lassign $record step vin q
-    lappend inputs $vin
-    lappend highs [expr {$q > $env(SIGNOFF_VDD) / 2.0}]
-}
+set records [measure::records $text decision]
+measure::require_fields $records 3 decision
+set highs [measure::decisions [measure::column $records 2] $env(SIGNOFF_VDD)]
 
 # j = +7 trips at 525 mV differential
-measure::figure offset_mv [expr {1e3 * ([measure::ramp_threshold $inputs $highs] - 7 * $measure::segment)}]
+set threshold [measure::ramp_threshold [measure::column $records 1] $highs]
+measure::figure offset_mv [expr {1e3 * ($threshold - 7 * $measure::segment)}]

@@ -271,13 +271,127 @@ proc measure::labelled_records {text tag labels} {
 
 # NOISE
 
-# Input-referred noise of a half: the held summing-node noise (differential, V rms) as charge over Cs,
-# and the residue noise (differential, V rms) over the stage gain, added in power.
-proc measure::input_noise {kt held sampling_capacitance residue gain} {
-    if {$held <= 0 || $residue <= 0 || $sampling_capacitance <= 0 || $gain <= 0} {
+# Input-referred noise of a half, differential: the charge kT Ctotal held on each summing node over Cs,
+# and the residue noise (V rms) over the stage gain, added in power.
+proc measure::input_noise {kt total_capacitance sampling_capacitance residue gain} {
+    if {$total_capacitance <= 0 || $residue <= 0 || $sampling_capacitance <= 0 || $gain <= 0} {
         error "noise figures must be positive"
     }
-    set sampled [expr {2.0 * $kt / ($held * $sampling_capacitance)}]
+    set sampled [expr {sqrt(2.0 * $kt * $total_capacitance) / $sampling_capacitance}]
     set amplified [expr {$residue / $gain}]
     return [expr {hypot($sampled, $amplified)}]
+}
+
+# SINE FIT
+
+# Least-squares fit of a + b cos(w n) + c sin(w n) to samples n = 0, 1, ..., with w = 2 pi cycles / count.
+# Returns {offset cosine sine errors}, errors being each sample less the fit.
+proc measure::fit_sine {samples cycles} {
+    set count [llength $samples]
+    if {$count < 4} {
+        error "a sine fit needs at least 4 samples"
+    }
+    set step [expr {2.0 * acos(-1) * $cycles / $count}]
+    for {set i 0} {$i < 3} {incr i} {
+        set rhs($i) 0.0
+        for {set j 0} {$j < 3} {incr j} {set normal($i,$j) 0.0}
+    }
+    set n 0
+    foreach sample $samples {
+        set basis [list 1.0 [expr {cos($step * $n)}] [expr {sin($step * $n)}]]
+        for {set i 0} {$i < 3} {incr i} {
+            set rhs($i) [expr {$rhs($i) + [lindex $basis $i] * $sample}]
+            for {set j 0} {$j < 3} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+        incr n
+    }
+    set solution [solve3 normal rhs]
+    lassign $solution offset cosine sine
+    set errors {}
+    set n 0
+    foreach sample $samples {
+        lappend errors [expr {$sample - $offset - $cosine * cos($step * $n) - $sine * sin($step * $n)}]
+        incr n
+    }
+    return [list $offset $cosine $sine $errors]
+}
+
+# Gaussian elimination on a 3 x 3 system held in the caller's arrays.
+proc measure::solve3 {matrix_name rhs_name} {
+    upvar 1 $matrix_name a $rhs_name b
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {set m($i,$j) $a($i,$j)}
+        set v($i) $b($i)
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        if {abs($m($k,$k)) < 1e-12} {
+            error "the sine fit is singular: pick a cycle count that is not a multiple of half the samples"
+        }
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            set factor [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j < 3} {incr j} {set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]}
+            set v($i) [expr {$v($i) - $factor * $v($k)}]
+        }
+    }
+    set x(2) [expr {$v(2) / $m(2,2)}]
+    set x(1) [expr {($v(1) - $m(1,2) * $x(2)) / $m(1,1)}]
+    set x(0) [expr {($v(0) - $m(0,1) * $x(1) - $m(0,2) * $x(2)) / $m(0,0)}]
+    return [list $x(0) $x(1) $x(2)]
+}
+
+# Signal to noise and distortion from the fitted amplitude and the rms of the fit errors, in dB.
+proc measure::sndr_db {cosine sine errors} {
+    set noise [rms $errors]
+    if {$noise <= 0} {
+        error "the fit errors are exactly zero"
+    }
+    return [expr {20.0 * log10(hypot($cosine, $sine) / sqrt(2.0) / $noise)}]
+}
+
+# LINE FIT
+
+# Least-squares line through (x, y); returns {slope intercept errors}.
+proc measure::fit_line {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < 3} {
+        error "a line fit needs matching lists of at least 3 points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "the line fit needs more than one x value"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    set errors {}
+    foreach x $xs y $ys {
+        lappend errors [expr {$y - $slope * $x - $intercept}]
+    }
+    return [list $slope $intercept $errors]
+}
+
+# One field of every record, as a list.
+proc measure::column {records index} {
+    set values {}
+    foreach record $records {
+        lappend values [lindex $record $index]
+    }
+    return $values
+}
+
+# Comparator decisions as 0 or 1, from output voltages against half the supply.
+proc measure::decisions {voltages supply} {
+    set result {}
+    foreach voltage $voltages {
+        lappend result [expr {$voltage > $supply / 2.0}]
+    }
+    return $result
 }

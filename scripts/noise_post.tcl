@@ -1,8 +1,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# Per half: the summing node's held noise referred to the input through Cs, and the residue noise
-# over the gain of 4. A differential summing-node noise v means a total capacitance 2kT/v^2, so the
-# held charge referred to the input is 2kT/(v Cs).
+# Per half: the charge that the summing node holds when PH1E opens, kT(Cs + Cf + Cp) a side, referred
+# to the input through Cs, and the residue noise from .noise in amplify over the gain of 4. The
+# capacitors are the kit's unit at this corner with Cp at its 150 fF budget. The summing-node noise
+# of the sampling .noise is printed only: the weakly driven bottom plates of that operating point
+# leave Cs out of it.
 set text [measure::read_log [file join $env(SIGNOFF_DIR) run.log]]
 set boltzmann 1.380649e-23
 set kt [expr {$boltzmann * ($env(SIGNOFF_TEMP) + 273.15)}]
@@ -20,8 +22,8 @@ foreach half {a b} {
     if {$held eq "" || $residue eq ""} {
         error "half $half lacks a sampling or an amplify record"
     }
-    set total [measure::input_noise $kt $held [expr {8 * $unit}] $residue 4.0]
-    puts [format "half %s: %.1f uVrms" [string toupper $half] [expr {1e6 * $total}]]
+    set total [measure::input_noise $kt [expr {10 * $unit + 150e-15}] [expr {8 * $unit}] $residue 4.0]
+    puts [format "half %s: %.1f uVrms, summing node in sampling %.1f uVrms" [string toupper $half] [expr {1e6 * $total}] [expr {1e6 * $held}]]
     set worst [expr {max($worst, $total)}]
 }
 measure::figure noise_uvrms [expr {1e6 * $worst}]

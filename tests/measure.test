@@ -204,24 +204,84 @@ test labelled-records-garbled {a garbled number fails} -body {
 
 # NOISE
 
-test noise-known {122 uV held and 100 uV at the residue add in power} -body {
-    # 1.15 pF in all with 0.8 pF sampling: 2kT/Ctot held differentially
+test noise-known {1.15 pF held over 0.8 pF is 122 uV, and adds to 100 uV in power} -body {
     set kt [expr {1.380649e-23 * 300.15}]
-    set held [expr {sqrt(2.0 * $kt / 1.15e-12)}]
-    set total [measure::input_noise $kt $held 0.8e-12 400e-6 4.0]
-    set sampled [expr {sqrt(2.0 * $kt * 1.15e-12) / 0.8e-12}]
-    list [expr {abs($total - hypot($sampled, 100e-6)) < 1e-9}] [expr {abs($sampled - 122e-6) < 3e-6}]
+    set sampled [measure::input_noise $kt 1.15e-12 0.8e-12 1e-12 4.0]
+    set total [measure::input_noise $kt 1.15e-12 0.8e-12 400e-6 4.0]
+    list [expr {abs($sampled - 122e-6) < 3e-6}] [expr {abs($total - hypot($sampled, 100e-6)) < 1e-8}]
 } -result {1 1}
 
 test noise-gain {the residue noise is divided by the gain, not multiplied} -body {
     set kt [expr {1.380649e-23 * 300.15}]
-    set small [measure::input_noise $kt 1e-3 0.8e-12 400e-6 4.0]
-    set large [measure::input_noise $kt 1e-3 0.8e-12 800e-6 4.0]
+    set small [measure::input_noise $kt 1.15e-12 0.8e-12 400e-6 4.0]
+    set large [measure::input_noise $kt 1.15e-12 0.8e-12 800e-6 4.0]
     expr {$large > $small && $large < 2.5 * $small}
 } -result 1
 
 test noise-nonpositive {a zero noise figure fails} -body {
     measure::input_noise 4e-21 0 0.8e-12 1e-4 4.0
 } -returnCodes error -match glob -result {*positive*}
+
+# SINE AND LINE FITS
+
+proc sampled_sine {count cycles amplitude phase offset} {
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {$offset + $amplitude * sin(2.0 * acos(-1) * $cycles * $n / $count + $phase)}]
+    }
+    return $samples
+}
+
+test sine-exact {an exact sine fits with no error and gives its amplitude} -body {
+    lassign [measure::fit_sine [sampled_sine 32 15 0.59 0.3 0.01] 15] offset cosine sine errors
+    list [format %.6f $offset] [format %.6f [expr {hypot($cosine, $sine)}]] [expr {[measure::worst_abs $errors] < 1e-12}]
+} -result {0.010000 0.590000 1}
+
+test sine-outlier {one sample off by 10 mV shows near 10 mV} -body {
+    set samples [sampled_sine 32 15 0.59 0.3 0.0]
+    lset samples 7 [expr {[lindex $samples 7] + 0.010}]
+    lassign [measure::fit_sine $samples 15] offset cosine sine errors
+    set worst [measure::worst_abs $errors]
+    expr {$worst > 0.008 && $worst < 0.010}
+} -result 1
+
+test sine-wrong-frequency {a sine fitted at the wrong frequency leaves large errors} -body {
+    lassign [measure::fit_sine [sampled_sine 32 15 0.59 0.3 0.0] 13] offset cosine sine errors
+    expr {[measure::worst_abs $errors] > 0.3}
+} -result 1
+
+test sine-sndr {a sine with 1 mV rms of error reads near 52 dB at 0.59 V} -body {
+    set samples [sampled_sine 32 15 0.59 0.3 0.0]
+    set k 0
+    foreach sample $samples {
+        lset samples $k [expr {$sample + ($k % 2 ? 0.001 : -0.001)}]
+        incr k
+    }
+    lassign [measure::fit_sine $samples 15] offset cosine sine errors
+    expr {abs([measure::sndr_db $cosine $sine $errors] - 20.0 * log10(0.59 / sqrt(2) / 0.001)) < 0.5}
+} -result 1
+
+test sine-singular {a cycle count at half the samples cannot be fitted} -body {
+    measure::fit_sine [sampled_sine 32 16 0.5 0.3 0.0] 16
+} -returnCodes error -match glob -result {*singular*}
+
+test line-exact {a gain of 4 and an offset fit exactly} -body {
+    lassign [measure::fit_line {-0.075 0.0 0.075 0.15 0.225} {-0.6 -0.3 0.0 0.3 0.6}] slope intercept errors
+    list [format %.6f $slope] [format %.6f $intercept] [expr {[measure::worst_abs $errors] < 1e-12}]
+} -result {4.000000 -0.300000 1}
+
+test line-bend {a compressed end shows as a fit error} -body {
+    lassign [measure::fit_line {-0.075 0.0 0.075 0.15 0.225} {-0.6 -0.3 0.0 0.3 0.55}] slope intercept errors
+    expr {[measure::worst_abs $errors] > 0.015}
+} -result 1
+
+test line-too-few {two points are not enough} -body {
+    measure::fit_line {0 1} {0 1}
+} -returnCodes error -match glob -result {*at least 3*}
+
+test column-and-decisions {a field of each record, and decisions against half the supply} -body {
+    set records {{1 0.5 1.79} {2 0.6 0.01}}
+    list [measure::column $records 1] [measure::decisions [measure::column $records 2] 1.8]
+} -result {{0.5 0.6} {1 0}}
 
 cleanupTests

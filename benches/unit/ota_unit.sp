@@ -45,7 +45,7 @@ Vbotn botnsource 0 pwl(0 {vcm} 63n {vcm} 63.2n {vcm-0.075}) $ stand-in until int
 Rbotp botpsource botp 10
 Rbotn botnsource botn 10
 
-Xota sump sumn outp outn vcm vcmi ibias ph1 ph1b ph2 ph2b vdd 0 ota
+Xota sump sumn outp outn ibias ph1b cmfb cmfb vdd 0 ota
 Xnetwork sump sumn outp outn outp outn botp botn vcm vcmi ph1 ph1b vdd 0 amplify_network
 
 * LOOP GAIN

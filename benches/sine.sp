@@ -20,7 +20,7 @@ RINN INN_SRC INN 50
 save v(resp_a) v(resn_a) v(resp_b) v(resn_b)
 + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
-tran 1n 3.405u
+tran 1n 3.405u 0 4n
 linearize v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 let dt = time[1] - time[0]

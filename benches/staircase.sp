@@ -25,7 +25,7 @@ save v(inp_src) v(inn_src) v(resp_a) v(resn_a) v(resp_b) v(resn_b)
 + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm)
-tran 1n 6.705u
+tran 1n 6.705u 0 4n
 
 * SUPPLY CURRENTS OVER THE CONVERSIONS
 let refp_abs = abs(i(vrefp))

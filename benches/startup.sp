@@ -21,20 +21,26 @@ save i(vsense) v(vdd) v(vcmi) v(vpre) v(ramp_time)
 
 * CONDUCTING STATE
 * The operating point at full supply gives the current to settle to. A solver can also land on
-* the zero-current state, so the point must carry the design current (20 uA) within 40 %.
+* the zero-current state, so the point must carry the design current (20 uA) within 50 %. A point
+* that does not shows no conducting state to reach, and the run counts as never settled.
 op
 let conducting = i(vsense)
 let ramp = v(ramp_time)
 let conducting_ua = conducting*1e6
 echo "conducting_ua = $&conducting_ua"
+let reference = 1
+if abs(conducting) < 10e-6
+  let reference = 0
+end
+if abs(conducting) > 30e-6
+  let reference = 0
+end
+if reference = 0
+  echo "the operating point carries $&conducting_ua uA, outside 10 to 30 uA"
+end
 set conducting_a = $&conducting
 set ramp_s = $&ramp
-if abs(conducting) < 12e-6
-  echo "Error: the bias operating point carries $&conducting A, not the conducting state"
-end
-if abs(conducting) > 28e-6
-  echo "Error: the bias operating point carries $&conducting A, far from its design current"
-end
+set reference_found = $&reference
 
 * RAMP
 let stop = ramp + 15e-6
@@ -45,7 +51,8 @@ let band = abs(i(vsense) - $conducting_a)/abs($conducting_a)
 meas tran last_out when band=0.02 cross=last
 meas tran final_band find band at=$&check
 let t90 = 0.9*$ramp_s
-if final_band > 0.02
+let settled = (final_band lt 0.02) * $reference_found
+if settled = 0
   * Never settled: the time from 90 % to the end of the run is a lower bound.
   let start_us = (stop - t90)*1e6
 else

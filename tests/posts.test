@@ -55,7 +55,7 @@ test staircase-gain {a residue gain of 4.4 shows as 10 % of the largest residue 
 } -result 1
 
 test staircase-garbled {a garbled record fails} -body {
-    set handle [open [file join [file dirname [info script]] cases staircase_garbled.log]]
+    set handle [open [file join [file dirname [info script]] cases staircase_garbled.txt]]
     set log [read $handle]
     close $handle
     run_post staircase_post.tcl $log

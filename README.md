@@ -55,7 +55,40 @@ and CMI. The top level joins each pair; the loop bench breaks them.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole `.ci/run` on a clean clone of this revision (2026-12-20), on the schematic with
+the estimated wire loads. Every one is a transistor-level ngspice run at the specification's corners
+(ss_hot and ss_cold at 1.7 V, ff_cold at 1.9 V), with fixed-seed mismatch where the row asks for it.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| staircase_typical, `recon_err_mv` | at most 6 mV | 4.01 | | | | met |
+| staircase, `recon_err_mv` | at most 6 mV | 4.01 | 5.65 | 3.77 | 4.34 | met |
+| settling, `settle_err_mv` | at most 2 mV | 0.012 | 0.93 | 0.30 | 0.028 | met |
+| ota_phase_margin, `pm_deg` | at least 60 deg | 90.0 | 90.9 | 90.0 | 89.3 | met |
+| cmfb_phase_margin, `cmfb_pm_deg` | at least 45 deg | 84.8 | 84.8 | 85.4 | 85.0 | met |
+| bias_startup, `start_us` (1 us / 100 us ramp) | at most 5 us | 0.04 / 1.18 | 0.08 / 0.74 | 0.12 / 2.97 | 0.10 / 2.28 | met |
+| comparator_offset, sigma of 30 samples at tt | at most 10 mV | 6.79 | | | | met |
+| b_thresholds, `b_mid_err_mv` | at most 45 mV | 2.5 | 2.5 | 1.5 | 2.5 | met |
+| b_thresholds_mismatch, worst of 10 samples at tt | at most 45 mV | 16.5 | | | | met |
+| power, `power_mw` | at most 12 mW | 4.53 | | | | met |
+| noise, `noise_uvrms` (stretch, an estimate from .noise) | at most 180 uV | 168 | 171 | 103 | 160 | met |
+| model_agreement, sndr_calibrated, calibration rows | | | | | | not built yet |
+
+The loop bench also prints the OTA tail's headroom (VDD - VCMI - Vsg of the input pair): 0.84 V at
+tt, 0.76 V at ss_hot, 0.61 V at ss_cold and 0.91 V at ff_cold, against the 0.2 V the review asks
+for. Both loops cross over between 28 and 56 MHz.
+
+Runs outside CI at tt, on the schematic:
+
+| Run | Result |
+|---|---|
+| `make sine`, 4.6875 MHz at 1.18 Vpp, 32 conversions | worst error against the fitted sine 5.9 mV (A) and 4.2 mV (B), 48.4 and 50.0 dB before calibration |
+| `make segment`, half A held at four units | gain 3.900, 6.6 mV worst deviation from a line over +-579 mV of residue |
+| `make units` | every block's own bench passes at tt |
+
+The staircase at tt, both halves' codes and residues (`make staircase`):
+
+![staircase](doc/staircase.png)
 
 ## Sign-off
 
@@ -96,4 +129,30 @@ stand-in sources). `CORNER=ss_cold make sine` picks the corner. The plots use gn
 
 ## CPU time
 
-CPU_TABLE
+Every ngspice run uses one thread. The plan assumed 3 CPU seconds for a whole-stage conversion and
+0.5 s for a flash conversion. Measured at tt with the benches' settings (KLU, `trtol=2`, 1 ns print
+step) on this 8-core machine with every core busy, a whole-stage conversion takes about 21 s
+(staircase, 1485 s for 67 conversions) and a flash conversion about 11 s (the flash with its ladder,
+clock and bias, 122 s for 10 conversions including about 10 s of netlist expansion). The comparator
+alone is 66 transistors, so the flash is about two thirds of the stage's 1,590 transistors.
+
+| Bench | Runs | CPU min each | CPU min |
+|---|---|---|---|
+| staircase | 4 corners | 23 to 35 (ff_cold slowest) | 105 |
+| settling | 4 | 6 to 9 | 30 |
+| loop | 4 | 2.7 | 11 |
+| startup | 4 corners x 2 ramps | 0.1 | 1 |
+| noise | 4 | 0.2 to 0.7 | 2 |
+| comparator | 30 samples | 0.6 to 0.8 | 21 |
+| thresholds | 4 corners + 10 samples | 6 to 11 | 110 |
+| planted start-up fault | 8 | 0.1 | 1 |
+| total | | | 281 |
+
+The whole `.ci/run` took 37.6 minutes of wall time on 8 cores, over the 30-minute aim. The slowest
+single run, the staircase at ff_cold, takes 35 minutes by itself, so packing cannot bring it under.
+A leaner comparator is the remedy we see, since the flash is two thirds of every whole-stage run.
+
+Because these times are several times the plan's, the thresholds bench does not walk one input through
+15 windows in turn. Each comparator gets its own input and drivers on the shared ladder, so all 15
+walk their windows in the same 23 conversions (8 mV steps over +-32 mV, then 12 steps of 1 mV), and
+the comparator bench uses the same search on one comparator.

@@ -28,8 +28,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Benches and measurement
 
-- **Comparator decisions wrong by 10 to 20 mV.** Cause: with ngspice's default truncation-error tolerance and a 1 ns step limit, the floating preamp-side plates and the StrongARM's regeneration were integrated too coarsely, so decisions near a threshold went either way and varied from run to run. Fix: `trtol=2` in every transient deck, checked against a 0.1 ns step limit on the comparator bench (same threshold within 1 mV) and on eight whole-stage conversions (residues within 0.1 mV).
-- **Whole-stage runs took 45 minutes.** Cause: a 50 ps print step sets ngspice's step limit to 50 ps. Fix: a 1 ns step with KLU, so the simulator places its own steps at the clock edges (about 10 s a conversion at tt).
+- **Comparator decisions wrong by 10 to 20 mV.** Cause: with ngspice's default truncation-error tolerance and a 1 ns step limit, the floating preamp-side plates and the StrongARM's regeneration were integrated too coarsely, so decisions near a threshold went either way and varied from run to run. Fix: `trtol=2` in every transient deck. On the comparator bench at tt this gives the same threshold within 1 mV as a 0.1 ns step limit. On 14 whole-stage conversions, a 0.1 ns step limit moved no residue by more than 0.1 mV where the decisions agreed, and a 4 ns limit at `trtol=2` moved none by more than 0.01 mV.
+- **Whole-stage runs took 45 minutes at tt.** Cause: a 50 ps print step sets ngspice's step limit to 50 ps. Fix: a 1 ns print step with KLU, so the simulator places its own steps at the clock edges. With `trtol=2` a conversion still takes about 21 s at tt.
+- **A 1 mV ramp that did not always rise.** Cause: the benches read the input at the pins 5 ns before the sampling edge, where it differed from the source by up to 0.7 mV from conversion to conversion, so the comparator bench's ramp check refused six of 30 samples. Fix: the benches read the differential input at the source nodes, ahead of the 50 ohm resistors, which carry no current once the input has settled.
 - **A control vector hid a node.** Cause: `let q = v(q)[...]` made a vector named q, and later reads of `v(q)` returned it instead of the node. Fix: names that no node uses.
 - **Start-up figure read 0 for a dead bias.** Cause: settling was measured against the run's own final current. Fix: the conducting current comes from a separate operating point, checked against the design current (see the design review).
 - **The sampling-phase .noise left Cs out.** Cause: at the operating point the bootstrapped switches have only about 0.85 V of gate drive, so the bottom plates are not held at AC ground and the summing node's noise reflects Cf and Cp alone. Fix: the held charge is taken as kT(Cs + Cf + Cp) with the kit's unit capacitor at the corner and Cp at its 150 fF budget; the summing-node figure is printed beside it.

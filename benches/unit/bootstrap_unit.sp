@@ -1,8 +1,8 @@
 bootstrap unit bench: switch Vgs while tracking and GATE fall time
 
 VDD vdd 0 {vdd}
-VPH1 ph1 0 pulse(0 {vdd} 2n 0.2n 0.2n 46n 100n) ; stand-in until integration
-VPH1B ph1b 0 pulse({vdd} 0 2n 0.2n 0.2n 46n 100n) ; stand-in until integration
+VPH1 ph1 0 pulse(0 {vdd} 2n 0.2n 0.2n 46n 100n) ; ideal stand-in, unit bench only
+VPH1B ph1b 0 pulse({vdd} 0 2n 0.2n 0.2n 46n 100n) ; ideal stand-in, unit bench only
 
 * INPUT, FULL SCALE ON ONE SIDE
 VIN source 0 sin(0.9 0.3 5e6 0)

@@ -15,14 +15,14 @@ Vrefp refp_source 0 {vrefp}
 Vrefn refn_source 0 {vrefn}
 Rrefp refp_source refp 10
 Rrefn refn_source refn 10
-Vpre vpre 0 0.85 $ stand-in until integration
+Vpre vpre 0 0.85 $ ideal stand-in, unit bench only
 
 * flash bias diode
 XRbias vdd vbn 0 sky130_fd_pr__res_high_po W=0.69 L=220
 XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PHASES
-* stand-in until integration
+* ideal stand-in, unit bench only
 Vph1e ph1e 0 PULSE({vdd} 0 {first} 0.2n 0.2n 51.8n {period})
 Vph1 ph1 0 PULSE({vdd} 0 {first+0.3n} 0.2n 0.2n 51.5n {period})
 Vph1b ph1b 0 PULSE(0 {vdd} {first+0.3n} 0.2n 0.2n 51.5n {period})

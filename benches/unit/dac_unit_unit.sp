@@ -7,7 +7,7 @@ VREFP refp_source 0 {vrefp}
 RREFP refp_source refp 10
 VREFN refn_source 0 {vrefn}
 RREFN refn_source refn 10
-VCMI vcmi 0 0.5 ; stand-in until integration
+VCMI vcmi 0 0.5 ; ideal stand-in, unit bench only
 
 * INPUT, 5 MHZ FULL SCALE, SAMPLED 30 DEGREES PAST ITS ZERO CROSSINGS
 VINP inp_source 0 sin(0.9 0.3 5e6 0 0 -60)
@@ -16,15 +16,15 @@ VINN inn_source 0 sin(0.9 -0.3 5e6 0 0 -60)
 RINN inn_source inn 50
 
 * PHASES
-VPH1 ph1 0 pulse(0 {vdd} 2n 0.2n 0.2n 48.1n 100n) ; stand-in until integration
-VPH1B ph1b 0 pulse({vdd} 0 2n 0.2n 0.2n 48.1n 100n) ; stand-in until integration
-VPH1E ph1e 0 pulse(0 {vdd} 2n 0.2n 0.2n 47.8n 100n) ; stand-in until integration
-VPH2 ph2 0 pulse(0 {vdd} 53n 0.2n 0.2n 46.8n 100n) ; stand-in until integration
+VPH1 ph1 0 pulse(0 {vdd} 2n 0.2n 0.2n 48.1n 100n) ; ideal stand-in, unit bench only
+VPH1B ph1b 0 pulse({vdd} 0 2n 0.2n 0.2n 48.1n 100n) ; ideal stand-in, unit bench only
+VPH1E ph1e 0 pulse(0 {vdd} 2n 0.2n 0.2n 47.8n 100n) ; ideal stand-in, unit bench only
+VPH2 ph2 0 pulse(0 {vdd} 53n 0.2n 0.2n 46.8n 100n) ; ideal stand-in, unit bench only
 
 * DECISIONS, D HIGH IN THE FIRST AND THIRD AMPLIFY PHASES
-VDEC dec 0 pulse(0 {vdd} 52.8n 0.2n 0.2n 47.5n 100n) ; stand-in until integration
-VD d 0 pwl(0 0 52.5n 0 52.7n {vdd} 152.5n {vdd} 152.7n 0 252.5n 0 252.7n {vdd} 352.5n {vdd} 352.7n 0) ; stand-in until integration
-VDB db 0 pwl(0 {vdd} 52.5n {vdd} 52.7n 0 152.5n 0 152.7n {vdd} 252.5n {vdd} 252.7n 0 352.5n 0 352.7n {vdd}) ; stand-in until integration
+VDEC dec 0 pulse(0 {vdd} 52.8n 0.2n 0.2n 47.5n 100n) ; ideal stand-in, unit bench only
+VD d 0 pwl(0 0 52.5n 0 52.7n {vdd} 152.5n {vdd} 152.7n 0 252.5n 0 252.7n {vdd} 352.5n {vdd} 352.7n 0) ; ideal stand-in, unit bench only
+VDB db 0 pwl(0 {vdd} 52.5n {vdd} 52.7n 0 152.5n 0 152.7n {vdd} 252.5n {vdd} 252.7n 0 352.5n 0 352.7n {vdd}) ; ideal stand-in, unit bench only
 
 * DEVICE UNDER TEST AND ITS DRIVERS
 Xboot_p inp bsp ph1 ph1b vdd 0 bootstrap

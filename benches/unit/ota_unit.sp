@@ -29,19 +29,19 @@ Vdd vdd 0 {vdd}
 Vddloop vddloop 0 {vdd}
 Vcm vcmsource 0 {vcm}
 Rcm vcmsource vcm 10
-Vcmi vcmi 0 0.5 $ stand-in until integration
+Vcmi vcmi 0 0.5 $ ideal stand-in, unit bench only
 
 * STEP RESPONSE
 
-Vph1 ph1 0 pwl(0 {vdd} 60n {vdd} 60.2n 0) $ stand-in until integration
-Vph1b ph1b 0 pwl(0 0 60n 0 60.2n {vdd}) $ stand-in until integration
-Vph2 ph2 0 pwl(0 0 63n 0 63.2n {vdd}) $ stand-in until integration
-Vph2b ph2b 0 pwl(0 {vdd} 63n {vdd} 63.2n 0) $ stand-in until integration
-Ibias ibias 0 20u $ stand-in until integration
+Vph1 ph1 0 pwl(0 {vdd} 60n {vdd} 60.2n 0) $ ideal stand-in, unit bench only
+Vph1b ph1b 0 pwl(0 0 60n 0 60.2n {vdd}) $ ideal stand-in, unit bench only
+Vph2 ph2 0 pwl(0 0 63n 0 63.2n {vdd}) $ ideal stand-in, unit bench only
+Vph2b ph2b 0 pwl(0 {vdd} 63n {vdd} 63.2n 0) $ ideal stand-in, unit bench only
+Ibias ibias 0 20u $ ideal stand-in, unit bench only
 
 * Bottom plates step by 75 mV each way, a 0.6 V differential residue.
-Vbotp botpsource 0 pwl(0 {vcm} 63n {vcm} 63.2n {vcm+0.075}) $ stand-in until integration
-Vbotn botnsource 0 pwl(0 {vcm} 63n {vcm} 63.2n {vcm-0.075}) $ stand-in until integration
+Vbotp botpsource 0 pwl(0 {vcm} 63n {vcm} 63.2n {vcm+0.075}) $ ideal stand-in, unit bench only
+Vbotn botnsource 0 pwl(0 {vcm} 63n {vcm} 63.2n {vcm-0.075}) $ ideal stand-in, unit bench only
 Rbotp botpsource botp 10
 Rbotn botnsource botn 10
 
@@ -53,9 +53,9 @@ Xnetwork sump sumn outp outn outp outn botp botn vcm vcmi ph1 ph1b vdd 0 amplify
 * This copy sits in amplify with its loops broken for double injection. Its CMFB is cut
 * between the sense capacitors and the loads, where a DC servo holds the outputs at VCM
 * because the operating point cannot see the charge on the sense capacitors.
-Vloopph1 loopph1 0 0 $ stand-in until integration
-Vloopph1b loopph1b 0 {vdd} $ stand-in until integration
-Iloopbias loopbias 0 20u $ stand-in until integration
+Vloopph1 loopph1 0 0 $ ideal stand-in, unit bench only
+Vloopph1b loopph1b 0 {vdd} $ ideal stand-in, unit bench only
+Iloopbias loopbias 0 20u $ ideal stand-in, unit bench only
 
 Xloopcore lsump lsumn loutp loutn lctrl loopbias vddloop 0 ota_core
 Xloopcmfb loutp loutn lsense loopbias loopph1b vddloop 0 ota_cmfb

@@ -84,7 +84,7 @@ Runs outside CI at tt, on the schematic:
 |---|---|
 | `make sine`, 4.6875 MHz at 1.18 Vpp, 32 conversions | worst error against the fitted sine 5.9 mV (A) and 4.2 mV (B), 48.4 and 50.0 dB before calibration |
 | `make segment`, half A held at four units | gain 3.900, 6.6 mV worst deviation from a line over +-579 mV of residue |
-| `make units` | every block's own bench passes at tt |
+| `make units` | every block's own bench runs at tt (ideal stand-in sources, figures in each bench) |
 
 The staircase at tt, both halves' codes and residues (`make staircase`):
 

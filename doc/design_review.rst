@@ -54,7 +54,7 @@ Findings on the plan
      - CPU record in the README. The thresholds bench gives every comparator its own input and
        drivers on the shared ladder, so all 15 thresholds are searched in the same 23
        conversions. Measured conversions cost 7 to 22 times the plan's estimate, and CI takes
-       about 38 minutes on 8 cores; that overrun is listed.
+       about 36 to 38 minutes on 8 cores; that overrun is listed.
    * - 5
      - The redundancy budget was counted against the wrong range and left out the preamp's lag,
        so at the 10 mV offset limit the residue reached 524 mV.

@@ -148,8 +148,8 @@ alone is 66 transistors, so the flash is about two thirds of the stage's 1,590 t
 | planted start-up fault | 8 | 0.1 | 1 |
 | total | | | 281 |
 
-The whole `.ci/run` took 37.6 minutes of wall time on 8 cores, over the 30-minute aim. The slowest
-single run, the staircase at ff_cold, takes 35 minutes by itself, so packing cannot bring it under.
+The whole `.ci/run` took 35.9 minutes of wall time on 8 cores (37.6 in an earlier run), over the
+30-minute aim. The slowest single run, the staircase at ff_cold, takes 35 minutes by itself, so packing cannot bring it under.
 A leaner comparator is the remedy we see, since the flash is two thirds of every whole-stage run.
 
 Because these times are several times the plan's, the thresholds bench does not walk one input through

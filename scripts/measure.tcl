@@ -24,22 +24,30 @@ proc measure::records {text tag {skip {}}} {
         if {[lindex $words 0] ne $tag} {
             continue
         }
-        set numbers {}
+        set fields {}
         foreach word [lrange $words 1 end] {
-            if {$word in $skip} {
-                continue
+            if {$word ni $skip} {
+                lappend fields $word
             }
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                error "garbled $tag record: $line"
-            }
-            lappend numbers [expr {double($word)}]
         }
-        lappend found $numbers
+        lappend found [numbers $fields $tag $line]
     }
     if {![llength $found]} {
         error "no $tag record in the simulation log"
     }
     return $found
+}
+
+# The words of a record as numbers; nan, inf and anything else that is no number fail.
+proc measure::numbers {words tag line} {
+    set result {}
+    foreach word $words {
+        if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+            error "garbled $tag record: $line"
+        }
+        lappend result [expr {double($word)}]
+    }
+    return $result
 }
 
 proc measure::require_fields {records count tag} {
@@ -76,11 +84,14 @@ proc measure::clip {value limit} {
     return [expr {max(-$limit, min($limit, $value))}]
 }
 
-# Input error of one half: Vdac + Vres/4 - Vin, residue clipped to the backend range.
-proc measure::reconstruction_error {half vin residue ones} {
+# A half's estimate of its input: Vdac + Vres/4, residue clipped to the backend range.
+proc measure::reconstruct {half residue ones} {
     variable backend_range
-    set estimate [expr {[dac_level $half $ones] + [clip $residue $backend_range] / 4.0}]
-    return [expr {$estimate - $vin}]
+    return [expr {[dac_level $half $ones] + [clip $residue $backend_range] / 4.0}]
+}
+
+proc measure::reconstruction_error {half vin residue ones} {
+    return [expr {[reconstruct $half $residue $ones] - $vin}]
 }
 
 proc measure::worst_abs {values} {
@@ -254,14 +265,7 @@ proc measure::labelled_records {text tag labels} {
         if {[llength $words] <= $labels + 1} {
             error "short $tag record: $line"
         }
-        set numbers {}
-        foreach word [lrange $words [expr {$labels + 1}] end] {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                error "garbled $tag record: $line"
-            }
-            lappend numbers [expr {double($word)}]
-        }
-        lappend found [list [lrange $words 1 $labels] $numbers]
+        lappend found [list [lrange $words 1 $labels] [numbers [lrange $words [expr {$labels + 1}] end] $tag $line]]
     }
     if {![llength $found]} {
         error "no $tag record in the simulation log"

@@ -13,8 +13,7 @@ foreach half {A B} first {3 10} last {9 17} residue_field {1 2} {
     set estimates {}
     foreach record $samples {
         set ones [measure::ones [lrange $record $first $last] $half_volts]
-        set residue [measure::clip [lindex $record $residue_field] $measure::backend_range]
-        lappend estimates [expr {[measure::dac_level $half $ones] + $residue / 4.0}]
+        lappend estimates [measure::reconstruct $half [lindex $record $residue_field] $ones]
     }
     lassign [measure::fit_sine $estimates 15] offset cosine sine errors
     set name [string tolower $half]

@@ -33,6 +33,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **A 1 mV ramp that did not always rise.** Cause: the benches read the input at the pins 5 ns before the sampling edge, where it differed from the source by up to 0.7 mV from conversion to conversion, so the comparator bench's ramp check refused six of 30 samples. Fix: the benches read the differential input at the source nodes, ahead of the 50 ohm resistors, which carry no current once the input has settled.
 - **A control vector hid a node.** Cause: `let q = v(q)[...]` made a vector named q, and later reads of `v(q)` returned it instead of the node. Fix: names that no node uses.
 - **Start-up figure read 0 for a dead bias.** Cause: settling was measured against the run's own final current. Fix: the conducting current comes from a separate operating point, checked against the design current (see the design review).
+- **A bias stuck off stopped the run instead of failing the row.** Cause: with the start-up kick miswired, the operating point at ff_cold landed on the zero-current state, and the start-up deck reported that as an ngspice error, which voids the run rather than failing the row. Fix: an operating point outside 10 to 30 uA counts as no conducting state, and the run prints the lower bound from 90 % supply to the end of the run.
+- **A test case missing from a clean clone.** Cause: `.gitignore` drops `*.log`, and the garbled staircase case was named `.log`. Fix: the case is a `.txt` file.
 - **The sampling-phase .noise left Cs out.** Cause: at the operating point the bootstrapped switches have only about 0.85 V of gate drive, so the bottom plates are not held at AC ground and the summing node's noise reflects Cf and Cp alone. Fix: the held charge is taken as kT(Cs + Cf + Cp) with the kit's unit capacitor at the corner and Cp at its 150 fF budget; the summing-node figure is printed beside it.
 
 ## Open

@@ -68,12 +68,32 @@ RDCNB XMDACB.SUMN VCMI 1g noisy=0
 VUNIT UNIT 0 dc 0 ac 1
 XUNIT UNIT 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 
+* SUMMING-NODE CAPACITANCE
+* A test current pushed into one summing node and pulled from the other while sampling sees, on
+* each side, the reset switch in parallel with Cs + Cf + Cp, the amplifier's input and every wire
+* included. It leaves VCMI at rest. At 100 kHz the switches in series with the plates are far
+* below the plates' reactance, so each side's capacitance is Im(2 I/Vdiff)/w.
+.param probe=0
+IPROBEA XMDACA.SUMN XMDACA.SUMP dc 0 ac {probe}
+IPROBEB XMDACB.SUMN XMDACB.SUMP dc 0 ac {probe}
+
 .control
 * SAMPLING
 op
 ac lin 1 1meg 1meg
 let unit_f = mag(i(vunit))/(2*pi*1meg)
 echo "unit_capacitor $&unit_f"
+alterparam probe = 1
+reset
+op
+ac lin 1 100k 100k
+let node_a = imag(2/(v(xmdaca.sump) - v(xmdaca.sumn)))/(2*pi*100k)
+let node_b = imag(2/(v(xmdacb.sump) - v(xmdacb.sumn)))/(2*pi*100k)
+echo "summing_node a $&node_a"
+echo "summing_node b $&node_b"
+alterparam probe = 0
+reset
+op
 noise v(xmdaca.sump, xmdaca.sumn) vina dec 20 1k 10g
 let held = onoise_total
 echo "sampling a $&held"

@@ -8,14 +8,17 @@ VCLK CLK_SRC 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
 RCLK CLK_SRC CLK 50
 
 * INPUT STEPS
-* Conversions 2 to 9 swing one half's residue between about -250 mV and +250 mV each time:
-* +-438 mV for A, then +-363 mV for B. Each input keeps 12 mV from the nearest threshold, so both
-* runs take the same decisions. Each step lands 10 ns into the amplify phase before.
+* Conversions 2 to 5 step the input between -597 and +597 mV, across the full scale, which swings
+* A's residue between about -290 and +290 mV. Conversions 6 to 9 step it between -513 and +513 mV,
+* which swings B's. Every input keeps 12 mV or more from the nearest threshold, so both runs take
+* the same decisions. Each step starts 10 ns into the amplify phase before and ramps in 200 ps.
 .param skip=2
-.func slot(t) {floor((t - period/2 - 10n)/period) + 1 - skip}
-.func level(n) {n < 0 ? 0 : n == 0 ? 0.438 : n == 1 ? -0.438 : n == 2 ? 0.438 : n == 3 ? -0.438 : n == 4 ? 0.363 : n == 5 ? -0.363 : n == 6 ? 0.363 : -0.363}
-BINP INP_SRC 0 V = {0.9 + 0.5*level(slot(time))}
-BINN INN_SRC 0 V = {0.9 - 0.5*level(slot(time))}
+.func phase(t) {(t - period/2 - 10n)/period + 1 - skip}
+.func level(n) {n < 0 ? 0 : n == 0 ? 0.597 : n == 1 ? -0.597 : n == 2 ? 0.597 : n == 3 ? -0.597 : n == 4 ? 0.513 : n == 5 ? -0.513 : n == 6 ? 0.513 : -0.513}
+.func edge(t) {min(1, (phase(t) - floor(phase(t)))*period/200p)}
+.func input(t) {level(floor(phase(t)) - 1) + (level(floor(phase(t))) - level(floor(phase(t)) - 1))*edge(t)}
+BINP INP_SRC 0 V = {0.9 + 0.5*input(time)}
+BINN INN_SRC 0 V = {0.9 - 0.5*input(time)}
 RINP INP_SRC INP 50
 RINN INN_SRC INN 50
 
@@ -45,7 +48,11 @@ while m < 10
   foreach bit 0 1 2 3 4 5 6 7
     let kb = kb + (v(tb$bit)[ir] gt 0.9)
   end
-  echo "normal $&m $&vin $&ra $&rb $&ka $&kb"
+  set swung = A
+  if m > 5
+    set swung = B
+  end
+  echo "normal $&m $swung $&vin $&ra $&rb $&ka $&kb"
   let m = m + 1
 end
 
@@ -71,7 +78,11 @@ while m < 10
   foreach bit 0 1 2 3 4 5 6 7
     let kb = kb + (v(tb$bit)[ir] gt 0.9)
   end
-  echo "reference $&m $&vin $&ra $&rb $&ka $&kb"
+  set swung = A
+  if m > 5
+    set swung = B
+  end
+  echo "reference $&m $swung $&vin $&ra $&rb $&ka $&kb"
   let m = m + 1
 end
 .endc

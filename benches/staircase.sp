@@ -1,4 +1,4 @@
-staircase: split stage converting 64 input steps across the full scale
+staircase: split stage converting 16 of the 64 input steps across the full scale
 .include ../design/split_stage.spice
 
 .include stage_fixture.sp
@@ -8,13 +8,17 @@ VCLK CLK_SRC 0 pulse(0 {vdd} 0 200p 200p 49.8n 100n)
 RCLK CLK_SRC CLK 50
 
 * INPUT STAIRCASE
-* Conversion m samples step m - skip. Each step starts 10 ns into the previous amplify phase
-* and ramps in 200 ps, so the flash and both halves see a settled input.
-.param period=100n skip=3 first=-0.590625 step=18.75m
+* The 64 steps across the full scale run as four parts of 16. Conversion 0 of a part is a warm-up
+* at the previous part's last input, and conversion m (1 to 16) samples step 16 part + m - 1. Each
+* step starts 10 ns into the previous amplify phase and ramps in 200 ps, so the flash and both
+* halves see a settled input.
+.param part=0 period=100n first=-0.590625 step=18.75m
+.param judged_part={part}
+.param warmup_index={16*judged_part - 1}
 .func phase(t) {(t - 60n)/period}
-.func index(t) {max(0, min(63, floor(phase(t)) - skip + min(1, (phase(t) - floor(phase(t)))*period/200p)))}
-BINP INP_SRC 0 V = {0.9 + 0.5*(first + step*index(time))}
-BINN INN_SRC 0 V = {0.9 - 0.5*(first + step*index(time))}
+.func level(t) {max(0, min(16, floor(phase(t)) + min(1, (phase(t) - floor(phase(t)))*period/200p)))}
+BINP INP_SRC 0 V = {0.9 + 0.5*(first + step*(warmup_index + level(time)))}
+BINN INN_SRC 0 V = {0.9 - 0.5*(first + step*(warmup_index + level(time)))}
 RINP INP_SRC INP 50
 RINN INN_SRC INN 50
 
@@ -25,17 +29,17 @@ save v(inp_src) v(inn_src) v(resp_a) v(resn_a) v(resp_b) v(resn_b)
 + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm)
-tran 1n 6.705u 0 4n
+tran 1n 1.705u 0 4n
 
 * SUPPLY CURRENTS OVER THE CONVERSIONS
 let refp_abs = abs(i(vrefp))
 let refn_abs = abs(i(vrefn))
 let vcm_abs = abs(i(vvcm))
 let vdd_drawn = -i(vdd)
-meas tran mean_vdd avg vdd_drawn from=300n to=6.7u
-meas tran mean_refp avg refp_abs from=300n to=6.7u
-meas tran mean_refn avg refn_abs from=300n to=6.7u
-meas tran mean_vcm avg vcm_abs from=300n to=6.7u
+meas tran mean_vdd avg vdd_drawn from=100n to=1.7u
+meas tran mean_refp avg refp_abs from=100n to=1.7u
+meas tran mean_refn avg refn_abs from=100n to=1.7u
+meas tran mean_vcm avg vcm_abs from=100n to=1.7u
 echo "supply $&mean_vdd $&mean_refp $&mean_refn $&mean_vcm"
 
 * ONE RECORD A CONVERSION
@@ -43,8 +47,8 @@ echo "supply $&mean_vdd $&mean_refp $&mean_refn $&mean_vcm"
 linearize v(inp_src) v(inn_src) v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 let dt = time[1] - time[0]
-let m = 3
-while m < 67
+let m = 1
+while m < 17
   let is = floor((45n + m*100n)/dt + 0.5)
   let ic = floor(((m + 1)*100n - 1n)/dt + 0.5)
   let ir = floor(((m + 1)*100n - 1n)/dt + 0.5)

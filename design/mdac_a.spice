@@ -43,11 +43,4 @@ XMHPN OUTN PH1B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 p
 * SUMP drives the inverting input, so FBP and OUTP form one output once the pins are joined.
 XOTA SUMN SUMP OUTP OUTN IBIAS PH1B CMO CMI VDD VSS ota
 
-* ROUTING
-Cwire_sump SUMP VSS 20f $ estimated wire load, top-plate bus
-Cwire_sumn SUMN VSS 20f $ estimated wire load, top-plate bus
-Cwire_outp OUTP VSS 15f $ estimated wire load
-Cwire_outn OUTN VSS 15f $ estimated wire load
-Cwire_bsp BSP VSS 10f $ estimated wire load
-Cwire_bsn BSN VSS 10f $ estimated wire load
 .ends mdac_a

@@ -39,10 +39,14 @@ XMHPN OUTN PH1B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 p
 XOTA SUMN SUMP OUTP OUTN IBIAS PH1B CMO CMI VDD VSS ota
 
 * ROUTING
-Cwire_sump SUMP VSS 20f $ estimated wire load, top-plate bus
-Cwire_sumn SUMN VSS 20f $ estimated wire load, top-plate bus
-Cwire_outp OUTP VSS 15f $ estimated wire load
-Cwire_outn OUTN VSS 15f $ estimated wire load
-Cwire_bsp BSP VSS 10f $ estimated wire load
-Cwire_bsn BSN VSS 10f $ estimated wire load
+* Estimated wire loads, from the extraction of half A's drawn MDAC. The amplifier's own inner
+* nodes carry none here, because its cell is shared with the drawn half.
+Cwire_sump SUMP VSS 35f $ top-plate buses to VSS and the other summing node
+Cwire_sumn SUMN VSS 35f
+Cwire_outp OUTP VSS 10f
+Cwire_outn OUTN VSS 10f
+Cwire_fbp FBP VSS 45f $ around the amplifier
+Cwire_fbn FBN VSS 45f
+Cwire_bsp BSP VSS 50f $ gate line across the units, beside the input bus
+Cwire_bsn BSN VSS 50f
 .ends mdac_b

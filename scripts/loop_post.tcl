@@ -1,5 +1,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
+# The halves that the deck measures are named on the command line.
+if {![llength $argv] || [llength [lsearch -all -not -inline -regexp $argv {^[ab]$}]]} {
+    error "usage: loop_post.tcl HALF ..., each half a or b"
+}
+
 # Tones are whole multiples of the 2.5 MHz window rate.
 set text [measure::read_log [file join $env(SIGNOFF_DIR) run.log]]
 set voltage [measure::labelled_records $text voltage 3]
@@ -38,7 +43,7 @@ proc loop_margin {half mode} {
 
 set margins {}
 set common {}
-foreach half {a b} {
+foreach half $argv {
     lassign [loop_margin $half dm] margin crossing
     lappend margins $margin
     puts [format "half %s: amplify loop %.1f deg at %.1f MHz" [string toupper $half] $margin [expr {$crossing / 1e6}]]

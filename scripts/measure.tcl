@@ -399,3 +399,207 @@ proc measure::decisions {voltages supply} {
     }
     return $result
 }
+
+# RAW FILES
+
+# A binary ngspice raw file of one real analysis, as a dict of lower-case vector names to lists.
+proc measure::read_raw {path} {
+    if {![file readable $path]} {
+        error "no raw file at $path"
+    }
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set start [string first "Binary:\n" $data]
+    if {$start < 0} {
+        error "no binary section in $path"
+    }
+    set header [string range $data 0 [expr {$start - 1}]]
+    if {![regexp {No\. Variables:\s*(\d+)} $header -> count] || ![regexp {No\. Points:\s*(\d+)} $header -> points]} {
+        error "no variable or point count in $path"
+    }
+    if {![regexp {Flags:\s*real} $header]} {
+        error "$path does not hold real data"
+    }
+    set names {}
+    set listing [lindex [regexp -inline {Variables:\n(.*)$} $header] 1]
+    foreach line [split $listing "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] >= 2} {
+            lappend names [string tolower [lindex $words 1]]
+        }
+    }
+    if {[llength $names] != $count} {
+        error "$path lists [llength $names] variables, not $count"
+    }
+    set body [string range $data [expr {$start + 8}] end]
+    if {[string length $body] != 8 * $count * $points} {
+        error "$path holds [string length $body] bytes of data, not [expr {8 * $count * $points}]"
+    }
+    binary scan $body q* values
+    set result [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set column {}
+        for {set index $k} {$index < [llength $values]} {incr index $count} {
+            lappend column [lindex $values $index]
+        }
+        dict set result [lindex $names $k] $column
+    }
+    return $result
+}
+
+# NETLISTS
+
+# Logical lines of a SPICE text, continuations joined and comments dropped.
+proc measure::spice_lines {text} {
+    set lines {}
+    foreach raw [split $text "\n"] {
+        regsub {[;$].*$} $raw "" line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "continuation with nothing before it: $raw"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# The MOSFETs under the top-level instances named in tops, flattened: a list of
+# {path kind drain gate source bulk}, kind n or p, nets named as ngspice names them.
+proc measure::flat_mosfets {text tops} {
+    set subckts [dict create]
+    set top {}
+    set current ""
+    foreach line [spice_lines $text] {
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {break}
+                lappend ports $word
+            }
+            dict set subckts $current [dict create ports $ports body {}]
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {[string index $first 0] eq "x"} {
+            if {$current eq ""} {
+                lappend top $words
+            } else {
+                dict with subckts $current {lappend body $words}
+            }
+        }
+    }
+    set found {}
+    foreach words $top {
+        if {[lindex $words 0] in [string tolower $tops]} {
+            flatten_instance $subckts $words "" {} found
+        }
+    }
+    if {![llength $found]} {
+        error "no MOSFET under [join $tops {, }]"
+    }
+    return $found
+}
+
+proc measure::flatten_instance {subckts words prefix mapping found_name} {
+    upvar 1 $found_name found
+    set nets {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {break}
+        lappend nets $word
+    }
+    set model [lindex $nets end]
+    set nets [lrange $nets 0 end-1]
+    set path $prefix[lindex $words 0]
+    set outer {}
+    foreach net $nets {
+        if {[dict exists $mapping $net]} {
+            lappend outer [dict get $mapping $net]
+        } elseif {$net eq "0"} {
+            lappend outer 0
+        } else {
+            lappend outer $prefix$net
+        }
+    }
+    if {[regexp {^sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$} $model -> kind]} {
+        if {[llength $outer] != 4} {
+            error "MOSFET $path has [llength $outer] terminals"
+        }
+        lappend found [list $path $kind {*}$outer]
+        return
+    }
+    if {![dict exists $subckts $model]} {
+        return
+    }
+    set ports [dict get $subckts $model ports]
+    if {[llength $ports] != [llength $outer]} {
+        error "$path gives [llength $outer] nets to $model, which has [llength $ports] ports"
+    }
+    set inner [dict create]
+    foreach port $ports net $outer {
+        dict set inner $port $net
+    }
+    foreach child [dict get $subckts $model body] {
+        flatten_instance $subckts $child "$path." $inner found
+    }
+}
+
+# STRESS
+
+# Worst voltage across the gate and channel terminal pairs of the devices, and worst forward bias of
+# their junctions, over every time point. Gate to bulk is left out at points where the channel is
+# inverted (gate more than 0.5 V past source or drain). Source and drain to bulk are junctions,
+# judged by their forward bias alone. Returns {volts device pair time forward {device time}}.
+proc measure::device_stress {devices waves} {
+    set worst 0.0
+    set worst_at {{} {} 0}
+    set forward -1e9
+    set forward_at {}
+    foreach device $devices {
+        lassign $device path kind drain gate source bulk
+        set columns {}
+        foreach net [list $drain $gate $source $bulk] {
+            if {$net eq "0"} {
+                lappend columns {}
+            } elseif {[dict exists $waves "v($net)"]} {
+                lappend columns [dict get $waves "v($net)"]
+            } else {
+                error "no waveform of net $net, needed by $path"
+            }
+        }
+        set length [llength [dict get $waves time]]
+        set sign [expr {$kind eq "n" ? 1.0 : -1.0}]
+        for {set k 0} {$k < $length} {incr k} {
+            set volts {}
+            foreach column $columns {
+                lappend volts [expr {$column eq "" ? 0.0 : [lindex $column $k]}]
+            }
+            lassign $volts vd vg vs vb
+            set inverted [expr {$sign * ($vg - $vs) > 0.5 || $sign * ($vg - $vd) > 0.5}]
+            foreach {name across} [list drain-source [expr {$vd - $vs}] gate-source [expr {$vg - $vs}] gate-drain [expr {$vg - $vd}] \
+                                        gate-bulk [expr {$vg - $vb}]] {
+                if {$name eq "gate-bulk" && $inverted} {continue}
+                if {abs($across) > $worst} {
+                    set worst [expr {abs($across)}]
+                    set worst_at [list $path $name [lindex [dict get $waves time] $k]]
+                }
+            }
+            foreach junction [list [expr {$sign * ($vb - $vs)}] [expr {$sign * ($vb - $vd)}]] {
+                if {$junction > $forward} {
+                    set forward $junction
+                    set forward_at [list $path [lindex [dict get $waves time] $k]]
+                }
+            }
+        }
+    }
+    return [list $worst {*}$worst_at $forward $forward_at]
+}

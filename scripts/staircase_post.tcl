@@ -7,8 +7,8 @@ set text [measure::read_log [file join $folder run.log]]
 # CONVERSIONS
 set conversions [measure::records $text conversion {A B}]
 measure::require_fields $conversions 19 conversion
-if {[llength $conversions] != 64} {
-    error "expected 64 conversions, found [llength $conversions]"
+if {[llength $conversions] != 16} {
+    error "expected 16 conversions, found [llength $conversions]"
 }
 set errors {}
 set table [open [file join $folder staircase.dat] w]

@@ -3,24 +3,25 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Runs a post script on a log in a scratch run folder; returns its output or raises its error.
-proc run_post {script log {vdd 1.8}} {
+proc run_post {script log args} {
     global root
     set folder [makeDirectory run[incr ::runs]]
     set handle [open [file join $folder run.log] w]
     puts -nonewline $handle $log
     close $handle
     set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_VDD) $vdd
+    set ::env(SIGNOFF_VDD) 1.8
     set ::env(SIGNOFF_TEMP) 27
-    return [exec tclsh [file join $root scripts $script] 2>@1]
+    return [exec tclsh [file join $root scripts $script] {*}$args 2>@1]
 }
 set runs 0
 
-# An ideal stage: thermometer codes from the nominal thresholds and residues of exactly 4 (Vin - Vdac).
-proc ideal_staircase {{residue_gain 4.0}} {
+# An ideal stage on one part of the staircase: thermometer codes from the nominal thresholds and
+# residues of exactly gain (Vin - Vdac); shift holds {step half} -> volts added to a residue.
+proc ideal_staircase {{part 0} {residue_gain 4.0} {shift {}}} {
     set text ""
-    for {set step 0} {$step < 64} {incr step} {
-        set vin [expr {-0.590625 + 0.01875 * $step}]
+    for {set step 1} {$step <= 16} {incr step} {
+        set vin [expr {-0.590625 + 0.01875 * (16 * $part + $step - 1)}]
         set bits_a {}
         set bits_b {}
         set ones_a 0
@@ -37,7 +38,12 @@ proc ideal_staircase {{residue_gain 4.0}} {
         }
         set residue_a [expr {$residue_gain * ($vin - (2 * $ones_a - 7) * 0.075)}]
         set residue_b [expr {$residue_gain * ($vin - (2 * $ones_b - 8) * 0.075)}]
-        append text "conversion [expr {$step + 3}] $vin $residue_a $residue_b A $bits_a B $bits_b\n"
+        foreach half {a b} {
+            if {[dict exists $shift [list $step $half]]} {
+                set residue_$half [expr {[set residue_$half] + [dict get $shift [list $step $half]]}]
+            }
+        }
+        append text "conversion $step $vin $residue_a $residue_b A $bits_a B $bits_b\n"
     }
     append text "supply 2.0e-3 1.5e-4 1.5e-4 1.0e-5\n"
     return $text
@@ -47,10 +53,22 @@ test staircase-ideal {an ideal stage reconstructs exactly, and power adds its cu
     run_post staircase_post.tcl [ideal_staircase]
 } -result "recon_err_mv = 0\npower_mw = 4.158"
 
+test staircase-ideal-last {the last part of an ideal stage reconstructs exactly} -body {
+    run_post staircase_post.tcl [ideal_staircase 3]
+} -result "recon_err_mv = 0\npower_mw = 4.158"
+
+test staircase-worst-a {a residue 20 mV off in half A reads 5 mV, B's 8 mV error a quarter of that} -body {
+    run_post staircase_post.tcl [ideal_staircase 1 4.0 {{5 a} 0.020 {9 b} -0.008}]
+} -result "recon_err_mv = 5\npower_mw = 4.158"
+
+test staircase-worst-b {a residue 20 mV low in half B reads 5 mV, A's 8 mV error a quarter of that} -body {
+    run_post staircase_post.tcl [ideal_staircase 2 4.0 {{5 a} 0.008 {9 b} -0.020}]
+} -result "recon_err_mv = 5\npower_mw = 4.158"
+
 test staircase-gain {a residue gain of 4.4 shows as 10 % of the largest residue over four} -body {
-    set output [run_post staircase_post.tcl [ideal_staircase 4.4]]
+    set output [run_post staircase_post.tcl [ideal_staircase 1 4.4]]
     regexp {recon_err_mv = (\S+)} $output -> error
-    # the largest residue is 4 x 75 mV less half a step, 262.5 mV; 10 % of that over 4 is 6.56 mV
+    # the largest residue in part 1 is 4 x 75 mV less half a step, 262.5 mV; 10 % of that over 4 is 6.56 mV
     expr {abs($error - 6.5625) < 0.01}
 } -result 1
 
@@ -62,31 +80,13 @@ test staircase-garbled {a garbled record fails} -body {
 } -returnCodes error -match glob -result {*garbled conversion record*}
 
 test staircase-short {a run with missing conversions fails} -body {
-    run_post staircase_post.tcl [join [lrange [split [ideal_staircase] "\n"] 10 end] "\n"]
-} -returnCodes error -match glob -result {*expected 64 conversions*}
+    run_post staircase_post.tcl [join [lrange [split [ideal_staircase] "\n"] 3 end] "\n"]
+} -returnCodes error -match glob -result {*expected 16 conversions*}
 
 test staircase-no-log {a missing log fails} -body {
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]
     exec tclsh [file join $root scripts staircase_post.tcl] 2>@1
 } -returnCodes error -match glob -result {*no simulation log*}
-
-test settling-known {the worst difference between the two runs, in either half} -body {
-    set log ""
-    foreach {step vin a b a2 b2} {2 0.445 0.28 -0.02 0.2801 -0.02 3 -0.445 -0.28 0.02 -0.28 0.0215 4 0.445 0.28 -0.02 0.28 -0.02
-                                  5 -0.445 -0.28 0.02 -0.28 0.02 6 0.37 0.02 0.28 0.02 0.28 7 -0.37 -0.02 -0.28 -0.02 -0.2807
-                                  8 0.37 0.02 0.28 0.02 0.28 9 -0.37 -0.02 -0.28 -0.02 -0.28} {
-        append log "normal $step $vin $a $b 6 4\nreference $step $vin $a2 $b2 6 4\n"
-    }
-    run_post settling_post.tcl $log
-} -result "settle_err_mv = 1.5"
-
-test settling-other-input {runs that sampled other inputs fail} -body {
-    set log ""
-    for {set step 2} {$step < 10} {incr step} {
-        append log "normal $step 0.445 0.28 0.0 6 4\nreference $step 0.446 0.28 0.0 6 4\n"
-    }
-    run_post settling_post.tcl $log
-} -returnCodes error -match glob -result {*sampled*}
 
 test comparator-known {offset of j = +7 from a step of 1 mV} -body {
     set log ""
@@ -97,14 +97,6 @@ test comparator-known {offset of j = +7 from a step of 1 mV} -body {
     }
     run_post comparator_post.tcl $log
 } -result "offset_mv = -3.5"
-
-test settling-decisions {runs that took other decisions fail} -body {
-    set log ""
-    for {set step 2} {$step < 10} {incr step} {
-        append log "normal $step 0.445 0.28 0.0 6 4\nreference $step 0.445 -0.30 0.0 7 4\n"
-    }
-    run_post settling_post.tcl $log
-} -returnCodes error -match glob -result {*other decisions*}
 
 test segment-known {an ideal gain-4 segment fits with no error} -body {
     set log ""
@@ -146,6 +138,72 @@ proc ideal_record {vin} {
     }
     return [list [expr {4.0 * ($vin - (2 * $ones_a - 7) * 0.075)}] [expr {4.0 * ($vin - (2 * $ones_b - 8) * 0.075)}] $bits_a $bits_b]
 }
+
+# Both runs of the settling deck for an ideal stage; shift holds {run step half} -> volts added.
+proc settling_log {{levels {0.597 -0.597 0.597 -0.597 0.513 -0.513 0.513 -0.513}} {shift {}}} {
+    set log ""
+    foreach run {normal reference} {
+        set step 2
+        foreach vin $levels {
+            lassign [ideal_record $vin] ra rb bits_a bits_b
+            set ka [llength [lsearch -all $bits_a 1.8]]
+            set kb [llength [lsearch -all $bits_b 1.8]]
+            foreach half {a b} {
+                if {[dict exists $shift [list $run $step $half]]} {
+                    set r$half [expr {[set r$half] + [dict get $shift [list $run $step $half]]}]
+                }
+            }
+            append log "$run $step [expr {$step < 6 ? {A} : {B}}] $vin $ra $rb $ka $kb\n"
+            incr step
+        }
+    }
+    return $log
+}
+
+test settling-worst-a {the worst difference between the runs, here in half A} -body {
+    run_post settling_post.tcl [settling_log {0.597 -0.597 0.597 -0.597 0.513 -0.513 0.513 -0.513} {{normal 3 a} 0.0015 {normal 7 b} -0.0007}]
+} -result "settle_err_mv = 1.5"
+
+test settling-worst-b {the worst difference between the runs, here in half B and of negative sign} -body {
+    run_post settling_post.tcl [settling_log {0.597 -0.597 0.597 -0.597 0.513 -0.513 0.513 -0.513} {{reference 4 a} 0.0007 {normal 8 b} -0.0015}]
+} -result "settle_err_mv = 1.5"
+
+test settling-dead {a half stuck at 0 V fails} -body {
+    set log [regsub -all -line {^(normal|reference) (\d) (\S+) (\S+) \S+ \S+ (\S+) (\S+)$} [settling_log] {\1 \2 \3 \4 0 0 \5 \6}]
+    run_post settling_post.tcl $log
+} -returnCodes error -match glob -result {*from 4 (Vin - Vdac)*}
+
+test settling-railed {residues railed at +-1.2 V fail} -body {
+    set log [regsub -all -line {^(normal|reference) (\d) (\S+) (\S+) \S+ \S+ (\S+) (\S+)$} [settling_log] {\1 \2 \3 \4 1.2 -1.2 \5 \6}]
+    run_post settling_post.tcl $log
+} -returnCodes error -match glob -result {*from 4 (Vin - Vdac)*}
+
+test settling-small-swing {steps that swing half A less than 200 mV fail} -body {
+    run_post settling_post.tcl [settling_log {0.56 -0.56 0.56 -0.56 0.513 -0.513 0.513 -0.513}]
+} -returnCodes error -match glob -result {*swing half A reach only*}
+
+test settling-other-input {runs that sampled other inputs fail} -body {
+    set log [settling_log]
+    regsub {reference 2 A 0.597} $log {reference 2 A 0.599} log
+    run_post settling_post.tcl $log
+} -returnCodes error -match glob -result {*sampled*}
+
+test settling-decisions {runs that took other decisions fail} -body {
+    set log [settling_log]
+    regsub -line {^(reference 3 A \S+ \S+ \S+) 0 } $log {\1 1 } log
+    run_post settling_post.tcl $log
+} -returnCodes error -match glob -result {*other decisions*}
+
+test settling-garbled {a garbled record fails} -body {
+    set log [settling_log]
+    regsub {normal 5 A -0.597} $log {normal 5 A -0.5x97} log
+    run_post settling_post.tcl $log
+} -returnCodes error -match glob -result {*garbled normal record*}
+
+test settling-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]
+    exec tclsh [file join $root scripts settling_post.tcl] 2>@1
+} -returnCodes error -match glob -result {*no simulation log*}
 
 test sine-ideal {an ideal stage on the 15-cycle sine reconstructs it with no error} -body {
     set log ""
@@ -201,5 +259,333 @@ test thresholds-shifted {every B threshold 3 mV high reads 3 mV} -body {
 test thresholds-missing {a comparator without its fine steps fails} -body {
     run_post thresholds_post.tcl [join [lrange [split [threshold_log 0.0] "\n"] 12 end] "\n"]
 } -returnCodes error -match glob -result {*12 fine steps*}
+
+# LOOP
+
+# Injection records of a loop whose gain is dc / ((1 + jf/f1)(1 + jf/f2)), with no source impedance,
+# so the series run sees the loop gain directly; f2 of 0 leaves one pole. The runs are scaled by
+# their own injection records (vs and is), which the post divides out.
+proc loop_log {cases} {
+    set log ""
+    foreach {key poles} $cases {
+        lassign $key half mode
+        lassign $poles dc f1 f2
+        foreach tone {2 3 4 6 8 12 16 24 32 48 64 96 128} {
+            set frequency [expr {$tone * 2.5e6}]
+            set gain [measure::cdiv [list $dc 0.0] [list 1.0 [expr {$frequency / $f1}]]]
+            if {$f2 > 0} {
+                set gain [measure::cdiv $gain [list 1.0 [expr {$frequency / $f2}]]]
+            }
+            # E = -T with Zs = 0 and Zl = 1 ohm: vy1 = 1/(1 - E), i1 = vy1, v2 = 0
+            set vy [measure::cdiv {1.0 0.0} [measure::cadd {1.0 0.0} $gain]]
+            set scale 0.002
+            append log "voltage $half $mode $tone [expr {$scale * [lindex $vy 0]}] [expr {$scale * [lindex $vy 1]}]"
+            append log " [expr {$scale * [lindex $vy 0]}] [expr {$scale * [lindex $vy 1]}] $scale 0\n"
+            append log "current $half $mode $tone 0 0 $scale 0\n"
+        }
+    }
+    return $log
+}
+
+proc figures {output} {
+    set result {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        lappend result $name [format %.0f $value]
+    }
+    return $result
+}
+
+test loop-single-pole {a single-pole loop crossing at 50 MHz has 90 degrees in both loops} -body {
+    figures [run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 0} {b dm} {1000 50e3 0} {a cm} {1000 50e3 0} {b cm} {1000 50e3 0}}] a b]
+} -result {pm_deg 90 cmfb_pm_deg 90}
+
+# With a second pole at 100 MHz the loop crosses near 45 MHz, about 66 degrees of margin.
+test loop-worst-a {the worse amplify loop is taken, here half A's} -body {
+    set result [figures [run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 100e6} {b dm} {1000 50e3 0} {a cm} {1000 50e3 0} {b cm} {1000 50e3 0}}] a b]]
+    list [expr {abs([dict get $result pm_deg] - 65.8) < 2.0}] [dict get $result cmfb_pm_deg]
+} -result {1 90}
+
+test loop-worst-b {the worse amplify loop is taken, here half B's} -body {
+    set result [figures [run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 0} {b dm} {1000 50e3 100e6} {a cm} {1000 50e3 0} {b cm} {1000 50e3 0}}] a b]]
+    list [expr {abs([dict get $result pm_deg] - 65.8) < 2.0}] [dict get $result cmfb_pm_deg]
+} -result {1 90}
+
+test loop-cmfb-b {the common-mode margin of half B is read, not A's alone} -body {
+    set result [figures [run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 0} {b dm} {1000 50e3 0} {a cm} {1000 50e3 0} {b cm} {1000 50e3 100e6}}] a b]]
+    list [dict get $result pm_deg] [expr {abs([dict get $result cmfb_pm_deg] - 65.8) < 2.0}]
+} -result {90 1}
+
+test loop-one-half {the drawn half's own bench names half a alone} -body {
+    figures [run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 0} {a cm} {1000 50e3 0}}] a]
+} -result {pm_deg 90 cmfb_pm_deg 90}
+
+test loop-missing-half {a named half without records fails} -body {
+    run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 0} {a cm} {1000 50e3 0}}] a b
+} -returnCodes error -match glob -result {*no injection record*}
+
+test loop-garbled {a garbled record fails} -body {
+    set log [loop_log {{a dm} {1000 50e3 0} {a cm} {1000 50e3 0}}]
+    regsub {current a dm 8 0 0} $log {current a dm 8 0 x0} log
+    run_post loop_post.tcl $log a
+} -returnCodes error -match glob -result {*garbled*}
+
+test loop-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]
+    exec tclsh [file join $root scripts loop_post.tcl] a 2>@1
+} -returnCodes error -match glob -result {*no simulation log*}
+
+test loop-no-half {a call without halves fails} -body {
+    run_post loop_post.tcl [loop_log {{a dm} {1000 50e3 0} {a cm} {1000 50e3 0}}]
+} -returnCodes error -match glob -result {*usage*}
+
+# NOISE
+
+# A noise log: 100 fF units, each half's summing node, sampled and amplified noise.
+proc noise_log {node_a residue_a node_b residue_b} {
+    return "unit_capacitor 1e-13\nsummary\nsumming_node a $node_a\nsumming_node b $node_b\nsampling a 1.5e-4\nsampling b 1.4e-4\namplify a $residue_a\namplify b $residue_b\n"
+}
+
+# 1.15 pF held over 0.8 pF at 27 C is 122.1 uV; 400 uV at the residue over a gain of 4 adds 100 uV in power.
+test noise-known {the held charge and the residue noise add in power} -body {
+    figures [run_post noise_post.tcl [noise_log 1.15e-12 4e-4 1.15e-12 2e-4]]
+} -result {noise_uvrms 158}
+
+# 1.5 pF held over 0.8 pF is 139.4 uV, with 50 uV from the residue 148.1 uV
+test noise-worst-b {the worse half is taken, here B with the larger summing node} -body {
+    figures [run_post noise_post.tcl [noise_log 1.15e-12 2e-4 1.5e-12 2e-4]]
+} -result {noise_uvrms 148}
+
+test noise-worst-a {the worse half is taken, here A with the larger residue noise} -body {
+    figures [run_post noise_post.tcl [noise_log 1.15e-12 4e-4 1.15e-12 2e-4]]
+} -result {noise_uvrms 158}
+
+test noise-missing-node {a half without its summing-node record fails} -body {
+    run_post noise_post.tcl [regsub {summing_node b \S+\n} [noise_log 1.15e-12 4e-4 1.15e-12 2e-4] {}]
+} -returnCodes error -match glob -result {*lacks*}
+
+test noise-small-node {a summing node under ten units fails} -body {
+    run_post noise_post.tcl [noise_log 0.9e-12 4e-4 1.15e-12 2e-4]
+} -returnCodes error -match glob -result {*measures 900 fF*}
+
+test noise-garbled {a garbled record fails} -body {
+    run_post noise_post.tcl [regsub {amplify a 4e-4} [noise_log 1.15e-12 4e-4 1.15e-12 2e-4] {amplify a 4e-4x}]
+} -returnCodes error -match glob -result {*garbled*}
+
+test noise-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]
+    exec tclsh [file join $root scripts noise_post.tcl] 2>@1
+} -returnCodes error -match glob -result {*no simulation log*}
+
+# REDUNDANCY
+
+# Point records of both halves at their three held codes, each residue gain (Vin - Vdac) plus a
+# bend of bend x (residue / 0.536)^3, in the normal run and the double-length one; settle holds
+# {half code step} -> volts added in the double-length run.
+proc redundancy_log {{bend {}} {settle {}} {gain 4.0}} {
+    set log ""
+    foreach half {A B} codes {{0 4 7} {0 4 8}} {
+        foreach code $codes {
+            set dac [expr {$half eq "A" ? (2 * $code - 7) * 0.075 : (2 * $code - 8) * 0.075}]
+            foreach length {100 200} {
+                for {set m 1} {$m <= 9} {incr m} {
+                    set vin [expr {$dac + 0.134 * (($m - 1) / 4.0 - 1)}]
+                    set residue [expr {$gain * ($vin - $dac)}]
+                    if {[dict exists $bend $half]} {
+                        set residue [expr {$residue + [dict get $bend $half] * pow($residue / 0.536, 3)}]
+                    }
+                    if {$length == 200 && [dict exists $settle [list $half $code $m]]} {
+                        set residue [expr {$residue + [dict get $settle [list $half $code $m]]}]
+                    }
+                    append log "point $half $code $length $m $vin $residue\n"
+                }
+            }
+        }
+    }
+    return $log
+}
+
+test redundancy-ideal {ideal held codes are exactly linear and settled} -body {
+    figures [run_post redundancy_post.tcl [redundancy_log]]
+} -result {redundancy_inl_mv 0 redundancy_settle_mv 0}
+
+# A cubic bend of 10 mV at the ends leaves 4 mV from the best line there, on nine even points.
+test redundancy-bend-a {a bend in half A shows as its distance from the fitted line} -body {
+    set result [figures [run_post redundancy_post.tcl [redundancy_log {A 0.010 B 0.004}]]]
+    list [expr {abs([regsub {^.*redundancy_inl_mv (\S+).*$} $result {\1}] - 3.5) < 1.0}]
+} -result 1
+
+test redundancy-bend-b {a bend in half B is found as well, in the other order} -body {
+    set result [figures [run_post redundancy_post.tcl [redundancy_log {A 0.004 B -0.010}]]]
+    list [expr {abs([regsub {^.*redundancy_inl_mv (\S+).*$} $result {\1}] - 3.5) < 1.0}]
+} -result 1
+
+test redundancy-settle {a residue 3 mV off in the double-length run reads 3 mV, either half and sign} -body {
+    list [figures [run_post redundancy_post.tcl [redundancy_log {} {{B 8 5} -0.003 {A 0 2} 0.001}]]] \
+         [figures [run_post redundancy_post.tcl [redundancy_log {} {{A 4 5} 0.003 {B 0 2} -0.001}]]]
+} -result {{redundancy_inl_mv 0 redundancy_settle_mv 3} {redundancy_inl_mv 0 redundancy_settle_mv 3}}
+
+test redundancy-dead {a half stuck at 0 V fails} -body {
+    run_post redundancy_post.tcl [regsub -all -line {^(point B \S+ \S+ \S+ \S+) \S+$} [redundancy_log] {\1 0}]
+} -returnCodes error -match glob -result {*half B code 0 reaches only*}
+
+test redundancy-gain {a residue of half the gain fails, though it is linear} -body {
+    run_post redundancy_post.tcl [redundancy_log {} {} 2.0]
+} -returnCodes error -match glob -result {*reaches only*}
+
+test redundancy-gain-sign {a residue of the wrong sign fails, though it is linear and full} -body {
+    run_post redundancy_post.tcl [redundancy_log {} {} -4.0]
+} -returnCodes error -match glob -result {*not a residue of 4 (Vin - Vdac)*}
+
+test redundancy-missing-code {a half with a code missing fails} -body {
+    run_post redundancy_post.tcl [regsub -all -line {^point A 7 .*$\n} [redundancy_log] {}]
+} -returnCodes error -match glob -result {*holds 2 codes*}
+
+test redundancy-garbled {a garbled record fails} -body {
+    run_post redundancy_post.tcl [regsub {point B 4 100 3 } [redundancy_log] {point B 4 100 3x }]
+} -returnCodes error -match glob -result {*garbled*}
+
+test redundancy-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]
+    exec tclsh [file join $root scripts redundancy_post.tcl] 2>@1
+} -returnCodes error -match glob -result {*no simulation log*}
+
+# STRESS
+
+# A binary raw file as ngspice writes it: a header, then every point's values as little-endian doubles.
+proc write_raw {path columns} {
+    set names [dict keys $columns]
+    set points [llength [dict get $columns time]]
+    set header "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: [llength $names]\nNo. Points: $points\nVariables:\n"
+    set k 0
+    foreach name $names {
+        append header "\t$k\t$name\t[expr {$name eq {time} ? {time} : {voltage}}]\n"
+        incr k
+    }
+    set values {}
+    for {set point 0} {$point < $points} {incr point} {
+        foreach name $names {
+            lappend values [lindex [dict get $columns $name] $point]
+        }
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle "${header}Binary:\n[binary format q* $values]"
+    close $handle
+}
+
+# Two switches inside a subcircuit, one level down: an NMOS from IN to OUT and a PMOS from OUT to VDD.
+set stress_cells {
+.subckt pair IN OUT G GB VDD VSS
+XMN OUT G IN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMP OUT GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ; a comment
+.ends pair
+.subckt wrapper IN OUT G GB VDD VSS
+Xinner IN inner G GB VDD VSS pair
+Xload inner OUT G GB VDD VSS pair
+.ends wrapper
+}
+
+test flatten-known {devices are found through two levels with their nets as ngspice names them} -body {
+    measure::flat_mosfets "$stress_cells\nXMDACA in out g gb vdd 0 wrapper\nXother a b c d e 0 pair\n" {XMDACA}
+} -result {{xmdaca.xinner.xmn n xmdaca.inner g in 0} {xmdaca.xinner.xmp p xmdaca.inner gb vdd vdd} {xmdaca.xload.xmn n out g xmdaca.inner 0} {xmdaca.xload.xmp p out gb vdd vdd}}
+
+test flatten-none {no device under the named instance fails} -body {
+    measure::flat_mosfets "$stress_cells\nXother a b c d e 0 pair\n" {XMDACA}
+} -returnCodes error -match glob -result {*no MOSFET*}
+
+test flatten-ports {an instance with the wrong net count fails} -body {
+    measure::flat_mosfets "$stress_cells\nXMDACA in out g gb 0 wrapper\n" {XMDACA}
+} -returnCodes error -match glob -result {*has 6 ports*}
+
+# Waves for one NMOS: drain d, gate g, source s, bulk at ground.
+proc stress_waves {d g s} {
+    return [dict create time {0 1e-9 2e-9} v(d) $d v(g) $g v(s) $s]
+}
+
+test stress-drain-source {the worst drain-to-source voltage, at its time} -body {
+    lassign [measure::device_stress {{m1 n d g s 0}} [stress_waves {1.0 2.1 1.0} {1.0 1.0 1.0} {0.9 0.1 0.9}]] volts device pair when
+    list [format %.2f $volts] $device $pair $when
+} -result {2.00 m1 drain-source 1e-9}
+
+test stress-both-orders {the worse of two devices is found in either order} -body {
+    set waves [dict create time {0 1e-9} v(a) {1.0 1.9} v(b) {0 0} v(c) {0.5 0.5}]
+    list [lrange [measure::device_stress {{m1 n a c b 0} {m2 n c c b 0}} $waves] 0 1] \
+         [lrange [measure::device_stress {{m2 n c c b 0} {m1 n a c b 0}} $waves] 0 1]
+} -result {{1.9 m1} {1.9 m1}}
+
+test stress-inverted-gate {gate to bulk is left out only while the channel is inverted} -body {
+    # a boosted switch: gate 3 V over source and drain at 1.2 V, bulk at ground
+    set on [lindex [measure::device_stress {{m1 n d g s 0}} [stress_waves {1.2 1.2 1.2} {3.0 3.0 3.0} {1.2 1.2 1.2}]] 0]
+    # the same gate over source and drain at 2.8 V: not inverted, so gate to bulk counts
+    set off [lindex [measure::device_stress {{m1 n d g s 0}} [stress_waves {2.8 2.8 2.8} {3.0 3.0 3.0} {2.8 2.8 2.8}]] 0]
+    list [format %.1f $on] [format %.1f $off]
+} -result {1.8 3.0}
+
+test stress-forward-nmos {a source below an NMOS bulk is forward biased} -body {
+    lassign [measure::device_stress {{m1 n d g s 0}} [stress_waves {0.5 0.5 0.5} {0 0 0} {0.0 -0.4 0.0}]] - - - - forward junction
+    list [format %.2f $forward] $junction
+} -result {0.40 {m1 1e-9}}
+
+test stress-forward-pmos {a PMOS drain above its bulk is forward biased, and a reverse bias is not} -body {
+    set waves [dict create time {0 1e-9} v(d) {1.8 2.15} v(g) {0 0} v(s) {1.8 1.8} v(b) {1.8 1.8}]
+    format %.2f [lindex [measure::device_stress {{m1 p d g s b}} $waves] 4]
+} -result 0.35
+
+test stress-missing-net {a device net without a waveform fails} -body {
+    measure::device_stress {{m1 n d g x 0}} [stress_waves {0 0 0} {0 0 0} {0 0 0}]
+} -returnCodes error -match glob -result {*no waveform of net x*}
+
+test raw-round-trip {a raw file reads back by name, lower case} -body {
+    set path [makeFile {} raw1.raw]
+    write_raw $path [dict create time {0 1e-9} V(A) {0.5 1.5}]
+    dict get [measure::read_raw $path] v(a)
+} -result {0.5 1.5}
+
+test raw-short {a truncated raw file fails} -body {
+    set path [makeFile {} raw2.raw]
+    write_raw $path [dict create time {0 1e-9} v(a) {0.5 1.5}]
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set handle [open $path wb]
+    puts -nonewline $handle [string range $data 0 end-8]
+    close $handle
+    measure::read_raw $path
+} -returnCodes error -match glob -result {*bytes of data*}
+
+test raw-missing {a missing raw file fails} -body {
+    measure::read_raw [file join [temporaryDirectory] nowhere.raw]
+} -returnCodes error -match glob -result {*no raw file*}
+
+# A run folder for stress_post.tcl: the deck, its cells and the raw file of half A's devices.
+proc stress_folder {drain} {
+    global stress_cells
+    set folder [makeDirectory stress[incr ::runs]]
+    foreach {name text} [list run.sp "* test\nXMDACA in out g gb vdd 0 wrapper\n" cells.spice $stress_cells] {
+        set handle [open [file join $folder $name] w]
+        puts $handle $text
+        close $handle
+    }
+    write_raw [file join $folder stress.raw] [dict create time {0 1e-9} v(in) {1.2 1.2} v(out) [list 1.2 $drain] \
+        v(xmdaca.inner) {1.2 1.2} v(g) {3.0 3.0} v(gb) {1.8 1.8} v(vdd) {1.8 1.8}]
+    return $folder
+}
+
+test stress-post-known {the figures are the worst pair over the corner's limit and the forward bias in mV} -body {
+    set ::env(SIGNOFF_DIR) [stress_folder 2.1]
+    set ::env(SIGNOFF_VDD) 1.8
+    figures [exec tclsh [file join $root scripts stress_post.tcl] 2>@1]
+} -result {stress_ratio 1 forward_mv 300}
+
+test stress-post-fast-corner {at 1.9 V the limit is 1.95 V, not 2.0 V} -body {
+    set ::env(SIGNOFF_DIR) [stress_folder 1.2]
+    set ::env(SIGNOFF_VDD) 1.9
+    exec tclsh [file join $root scripts stress_post.tcl] 2>@1
+} -match glob -result {*against 1.95 V*}
+
+test stress-post-no-raw {a run without its raw file fails} -body {
+    set ::env(SIGNOFF_DIR) [stress_folder 1.2]
+    file delete [file join $::env(SIGNOFF_DIR) stress.raw]
+    exec tclsh [file join $root scripts stress_post.tcl] 2>@1
+} -returnCodes error -match glob -result {*no raw file*}
 
 cleanupTests

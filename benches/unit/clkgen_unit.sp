@@ -1,7 +1,11 @@
-clkgen unit bench: phase delays and edges into the estimated loads
+clkgen unit bench: phase delays, edges and simulation cost into the estimated loads
 
 VDD vdd 0 {vdd}
-VCLK clk 0 pulse(0 {vdd} 5n 0.2n 0.2n 49.8n 100n)
+
+* CLOCK
+* Driven as in the stage, through 50 ohm with 200 ps edges. It rises at 5 ns and falls at 55 ns.
+VCLK clk_src 0 pulse(0 {vdd} 5n 200p 200p 49.8n 100n)
+RCLK clk_src clk 50
 
 Xclkgen clk ph1 ph1b ph1e ph1eb ph2 ph2b latch vdd 0 clkgen
 
@@ -14,12 +18,29 @@ XCph2 ph2 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XCph2b ph2b 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XClatch latch 0 sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
 
-.tran 10p 200n
+.option klu trtol=2
 
 .control
 set num_threads=1
 save vdd vdd#branch clk ph1 ph1b ph1e ph1eb ph2 ph2b latch
-run
+
+* SIMULATION COST
+* Same step settings as the whole-stage benches. Newton iterations of the ten periods
+* after the first, so that the start-up from the operating point is left out.
+stop when time > 105n
+tran 1n 1.105u 0 4n
+rusage traniter > iterations_start.txt
+delete all
+resume
+rusage traniter > iterations_end.txt
+set words_start = ( `cat iterations_start.txt` )
+set words_end = ( `cat iterations_end.txt` )
+let iterations_per_100ns = ($words_end[4] - $words_start[4])/10
+echo "iterations_per_100ns = $&iterations_per_100ns"
+destroy all
+
+* FINE RUN FOR DELAYS AND EDGES
+tran 10p 305n 0 10p
 let half = 0.5*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
@@ -37,6 +58,9 @@ echo "t_latch_ns = $&t_latch_ns"
 meas tran span trig v(ph1e) val=$&half fall=2 targ v(ph2) val=$&half rise=2 > /dev/null
 let t_ph2_ns = span*1e9
 echo "t_ph2_ns = $&t_ph2_ns"
+meas tran span trig v(clk) val=$&half rise=2 targ v(ph2) val=$&half fall=2 > /dev/null
+let t_clk_ph2_ns = span*1e9
+echo "t_clk_ph2_ns = $&t_clk_ph2_ns"
 meas tran span trig v(ph2) val=$&half fall=2 targ v(ph1e) val=$&half rise=2 > /dev/null
 let t_nonoverlap_ns = span*1e9
 echo "t_nonoverlap_ns = $&t_nonoverlap_ns"
@@ -48,7 +72,7 @@ let t_latch_fall_ns = span*1e9
 echo "t_latch_fall_ns = $&t_latch_fall_ns"
 
 * SUPPLY POWER OVER THE SECOND PERIOD
-meas tran supply avg i(vdd) from=100n to=200n > /dev/null
+meas tran supply avg i(vdd) from=105n to=205n > /dev/null
 let power_mw = -supply*v(vdd)[0]*1e3
 echo "power_mw = $&power_mw"
 

@@ -44,6 +44,8 @@ Xdut inp inn bsp bsn t15 t1 vpre vbn ph1 ph1b ph1e latch q qb dec vdd 0 comparat
 Cq q 0 20f
 Cqb qb 0 20f
 
+.option trtol=2
+
 .control
 set num_threads=1
 save v(q) v(qb) v(dec) v(latch) v(half) v(t15) v(t1)
@@ -84,12 +86,35 @@ let index = floor((flip - first)/period)
 let threshold = $below + (index - 1)*step - step/2
 let offset_mv = 1000*(threshold - 0.525)
 echo "offset_mv = $&offset_mv"
-let below = threshold - 1m
-let above = threshold + 1m
+set rising = $&threshold
+
+* FALLING RAMP
+* The same search from above on the same grid, with the latch starting high, so the held
+* state is the opposite one.
+let high = threshold + 12.5*step
+let low = threshold - 11.5*step
+set high = $&high
+set low = $&low
+alterparam far=0.6
+alterparam start=$high
+alterparam stop=$low
+reset
+let stop_time = first + 25*period + 5n
+tran 50p $&stop_time 0 1n
+let after_first = first + period - 10n
+meas tran flip when v(q)=v(qb) cross=1 from=$&after_first
+let step = ($low - $high)/24
+let index = floor((flip - first)/period)
+let falling = $high + (index - 1)*step - step/2
+let hysteresis_mv = 1000*abs(step)*floor(abs($rising - falling)/abs(step) + 0.5)
+echo "hysteresis_mv = $&hysteresis_mv"
+let below = $rising - 1m
+let above = $rising + 1m
 set below = $&below
 set above = $&above
 
 * DECISION AT 1 MV
+alterparam far=-0.6
 alterparam count=2
 alterparam start=$below
 alterparam stop=$above

@@ -2,19 +2,25 @@ CONFIG := signoff/cersplitstage.toml
 EXTRA := benches/extra.toml
 UNITS := benches/unit/units.toml
 CORNER ?= tt
+VIEW := schematic, half A extracted
 JOBS ?= 8
 UNIT_BENCHES := clkgen_unit bootstrap_unit dac_unit_unit ladder_unit comparator_unit ota_unit bias_unit
 
-.PHONY: test staircase sine segment units signoff clean
+.PHONY: test staircase plotter sine segment cpu thresholds_rig units signoff clean
 
 # Measurement scripts against known answers and broken records
 test:
 	tclsh tests/all.tcl
 
-# Whole stage on the staircase, with the plot of both halves
-staircase:
-	signoff sim $(CONFIG) staircase --corner $(CORNER) --out build/staircase
-	tclsh scripts/plot_staircase.tcl build/staircase/spec/staircase/$(CORNER) doc/staircase.png
+# Whole stage on the staircase in its four parts, with the plot of both halves
+staircase: plotter
+	signoff sim $(CONFIG) staircase --corner $(CORNER) --at part=0,1,2,3 -j 4 --out build/staircase
+	tclsh scripts/plot_staircase.tcl $(CORNER) "$(VIEW)" build/staircase/staircase_$(CORNER).png build/staircase/spec/staircase/$(CORNER)_part_*
+
+# gnuplot draws the plots; Debian's package is installed where it is missing
+plotter:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+	@command -v gnuplot >/dev/null || { echo "gnuplot is missing and could not be installed"; exit 1; }
 
 # Near-Nyquist full-scale sine on the whole stage
 sine:
@@ -23,6 +29,23 @@ sine:
 # Half A with its code held, input swept past both segment edges
 segment:
 	signoff sim $(EXTRA) segment --corner $(CORNER) --out build/segment
+
+# CPU time of a whole-stage and a flash conversion, one thread each, at tt
+cpu:
+	signoff sim $(EXTRA) cpu_stage cpu_flash --corner tt -j 2 --out build/cpu
+
+# Every comparator with its own input on the shared ladder, for comparison with the flash
+thresholds_rig:
+	signoff sim $(EXTRA) thresholds_rig --corner $(CORNER) --out build/thresholds_rig
+
+# Each block's own bench at the crossings of the specification's ranges
+crossings:
+	signoff sim benches/crossings.toml $(UNIT_BENCHES) ota_gain startup --corner slow_cold,fast_hot_low_supply,slow_passives_low,fast_passives_high -j $(JOBS) --out build/crossings
+
+# Whole-stage staircase under three fixed-seed mismatch samples at tt, and each segment's mean error
+mismatch:
+	signoff sim benches/mismatch.toml staircase --corner tt -j $(JOBS) --out build/mismatch
+	for sample in 1 2 3; do tclsh scripts/segment_errors.tcl build/mismatch/spec/staircase/tt_part_*_sample_$$sample; done
 
 # Each block on its own bench
 units:
@@ -33,3 +56,8 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Half A's MDAC drawn in Magic, to build/layout/mdac_a.gds
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac_a.tcl < /dev/null

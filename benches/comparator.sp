@@ -30,12 +30,15 @@ XLQ Q 0 sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
 XLQB QB 0 sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
 
 * INPUT STEPS
-* Conversion m samples slot m - 1, and conversion 0 only settles the circuit. The first run steps
-* 8 mV a conversion over +-32 mV around 525 mV; the second walks 12 steps of 1 mV from 5.5 mV below
-* the middle of the step where the first one flipped.
+* Conversion m samples slot m - 1, and conversion 0 only settles the circuit. Each step ramps in
+* 200 ps, 10 ns into the amplify phase before. The first run steps 8 mV a conversion over +-32 mV
+* around 525 mV; the second walks 12 steps of 1 mV from 5.5 mV below the middle of the step where
+* the first one flipped.
 .param fine=0 center=0.525
-.func slot(t) {max(0, floor((t - 60n)/100n))}
-.func vin(t) {fine == 0 ? 0.525 - 32m + 8m*min(8, slot(t)) : center - 5.5m + 1m*min(11, slot(t))}
+.func slot(t) {floor((t - 60n)/100n)}
+.func level(n) {fine == 0 ? 0.525 - 32m + 8m*min(8, max(0, n)) : center - 5.5m + 1m*min(11, max(0, n))}
+.func edge(t) {min(1, ((t - 60n)/100n - slot(t))*100n/200p)}
+.func vin(t) {level(slot(t) - 1) + (level(slot(t)) - level(slot(t) - 1))*edge(t)}
 BINP INP_SRC 0 V = {0.9 + 0.5*vin(time)}
 BINN INN_SRC 0 V = {0.9 - 0.5*vin(time)}
 RINP INP_SRC INP 50

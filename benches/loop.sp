@@ -92,11 +92,12 @@ VJCB JCB CMOB 0
 save v(outpa) v(outna) v(fbpa) v(fbna) v(midpa) v(midna) v(cmoa) v(cmia) v(midca)
 + v(outpb) v(outnb) v(fbpb) v(fbnb) v(midpb) v(midnb) v(cmob) v(cmib) v(midcb)
 + i(vspa) i(vsna) i(vjpa) i(vjna) i(vsca) i(vjca) i(vspb) i(vsnb) i(vjpb) i(vjnb) i(vscb) i(vjcb)
-+ v(vdd) v(vcmi) v(xmdaca.xota.xcore.tail) v(xmdacb.xota.xcore.tail)
++ v(vdd) v(vcmi) v(xmdaca.xota_xcore_tail) v(xmdacb.xota.xcore.tail)
 
 * TAIL HEADROOM IN AMPLIFY
+* Half A is its extracted netlist, where the tail is the flat net xota_xcore_tail.
 tran 50p 600n
-let drop_a = v(vdd) - v(xmdaca.xota.xcore.tail)
+let drop_a = v(vdd) - v(xmdaca.xota_xcore_tail)
 let drop_b = v(vdd) - v(xmdacb.xota.xcore.tail)
 meas tran headroom_a find drop_a at=95n
 meas tran headroom_b find drop_b at=95n

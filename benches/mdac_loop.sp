@@ -1,10 +1,9 @@
 mdac_loop: amplify-loop and common-mode loop gain of half A alone, by double injection
 .include ../design/mdac_a.spice
-* The MDAC samples once and is then held in amplify, with its own bias and clock generator. Its
-* differential loop is broken at the OUT/FB pins and its common-mode loop at the CMO/CMI pins. A
-* first run injects a voltage in series at each break, a second one a current into the driving
-* side; 13 tones from 5 MHz to 320 MHz run at once, all whole periods of the 400 ns window, so each
-* is read without leakage.
+* The MDAC samples once and is then held in amplify. Its differential loop is broken at the OUT/FB
+* pins and its common-mode loop at the CMO/CMI pins. A first run injects a voltage in series at each
+* break, a second one a current into the driving side; 13 tones from 5 MHz to 320 MHz run at once,
+* all whole periods of the 400 ns window, so each is read without leakage.
 
 * SUPPLY AND REFERENCES
 VDD VDD 0 {vdd}
@@ -18,14 +17,27 @@ XCREFP VREFP 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2
 XCREFN VREFN 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2
 
 * ONE SAMPLE, THEN AMPLIFY HELD
-VCLK CLK_SRC 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
-RCLK CLK_SRC CLK 50
-XCLK CLK PH1 PH1B PH1E PH1EB PH2 PH2B LATCH VDD 0 clkgen
-XBIAS IOTA_A IOTA_B IFLASH VCMI VPRE VDD 0 bias
-XMB IOTA_B IOTA_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMF IFLASH IFLASH 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* The block is judged alone, so its phases come from sources through 50 ohm with 200 ps edges, in
+* the clock generator's order: PH1E falls at 50 ns, PH1 0.3 ns later, PH2 rises 3 ns after PH1E.
+VPH1E PH1E_SRC 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+RPH1E PH1E_SRC PH1E 50
+VPH1 PH1_SRC 0 pwl(0 {vdd} 50.3n {vdd} 50.5n 0)
+RPH1 PH1_SRC PH1 50
+VPH1B PH1B_SRC 0 pwl(0 0 50.3n 0 50.5n {vdd})
+RPH1B PH1B_SRC PH1B 50
+VPH2 PH2_SRC 0 pwl(0 0 53n 0 53.2n {vdd})
+RPH2 PH2_SRC PH2 50
+VPH2B PH2B_SRC 0 pwl(0 {vdd} 53n {vdd} 53.2n 0)
+RPH2B PH2B_SRC PH2B 50
+
+* BIAS
+* 20 uA into IBIAS from a source with the output resistance of a mirror, and VCMI at the bias
+* divider's level through its Thevenin resistance, with the stage's decoupling.
+IBIAS_A IOTA_A 0 20u
+RBIAS_A IOTA_A 0 5meg
+VVCMI VCMI_SRC 0 {0.5*vdd*10/18}
+RVCMI VCMI_SRC VCMI 35k
 XCVCMI VCMI 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-XCVPRE VPRE 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * INPUTS AT ZERO RESIDUE
 * Four units high puts A's DAC at +75 mV, so the half amplifies from the middle of its range.

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. They worked concrete cases
-through it and reported only faults that they could show. The table keeps each finding, the fix that
-went into the plan, and the test or run that covers it today. A second reading of the plan and the
-specification later raised three more cases, listed after it.
+The plan was reviewed before design by readers who had no part in it, and again after the first
+landing, when the schematic was read and simulated block by block. Each reading worked concrete
+cases through the design and reported only faults that it could show. The tables keep each
+finding, its severity, the fix and the test or run that covers it. Figures marked CI come from the
+clean-clone ``.ci/run`` that the README's results table records; the others name their make target.
 
 Findings on the plan
 --------------------
@@ -26,9 +27,8 @@ Findings on the plan
      - Sampled front end on every comparator: 50 fF capacitors track the input, then move to taps
        8 + j and 8 - j, so the preamp sees Vin - j x 75 mV at a fixed common mode. LATCH 2 ns after
        PH1E. Ladder of 4 kohm.
-     - ``thresholds`` at every corner (j = -7 to +7) and ``comparator`` at j = +7. Worst B
-       distance from midway 2.5 mV over the corners and 16.5 mV over 10 mismatch samples; offset
-       sigma 6.8 mV over 30 samples (schematic).
+     - ``thresholds`` on the flash itself at every corner and over 10 mismatch samples, and
+       ``comparator`` at j = +7 over 30 samples (CI).
    * - 2
      - Transmission gates passing 0.9 V are near 25 kohm at ss_cold, so a 5 MHz full-scale sine
        lags 56 mV at its zero crossing, and A's eighth unit through such a switch gives a 35 mV
@@ -36,43 +36,120 @@ Findings on the plan
      - serious
      - Bootstrapped NMOS sampling switches in both MDACs and the flash. A's eighth unit is two
        50 fF halves per side, one to VREFP and one to VREFN. Hold switches to VCM are lvt.
-     - ``staircase`` at every corner (worst 5.65 mV at ss_hot), and ``make sine`` (a near-Nyquist
-       full-scale sine on the whole stage, reconstructed samples against a fitted sine): worst
-       error 5.9 mV at tt. The ss_hot and ss_cold sine runs are not run yet and are listed.
+     - ``staircase`` at every corner (CI), and ``make sine`` at tt, ss_hot and ss_cold (README,
+       runs outside CI).
    * - 3
      - A regular-threshold PMOS input pair at VCMI = 0.5 V leaves no tail headroom at ss_cold
        (its source would sit at 1.72 V on a 1.7 V supply).
      - serious
      - lvt PMOS input pair (L = 0.35 um) with VDD - VCMI - Vsg >= 0.2 V at ss_cold.
-     - ``loop`` prints ``tail_headroom_v`` at every corner: 0.61 V at ss_cold, the lowest. The
-       ``settling`` and ``loop`` rows are met at ss_cold.
+     - ``loop`` prints ``tail_headroom_v`` at every corner, 0.62 V at ss_cold, the lowest (CI).
    * - 4
      - The threshold ramp cost 140 to 170 CPU minutes per bench, past the CI budget.
      - serious
      - Coarse-to-fine threshold search, one comparator on the full ladder for the offset row,
        bias alone for start-up, and a measured CPU table.
-     - CPU record in the README. The thresholds bench gives every comparator its own input and
-       drivers on the shared ladder, so all 15 thresholds are searched in the same 23
-       conversions. Measured conversions cost 7 to 22 times the plan's estimate, and CI takes
-       about 36 to 38 minutes on 8 cores; that overrun is listed.
+     - The README's CPU table and the CI wall time. See also finding 11.
    * - 5
      - The redundancy budget was counted against the wrong range and left out the preamp's lag,
        so at the 10 mV offset limit the residue reached 524 mV.
      - moderate
      - The comparator samples on PH1E with the MDACs. The OTA must stay linear to +-300 mV per
        side at ss_cold and 1.7 V.
-     - ``make segment``: one half's code held while its input sweeps 75 mV past both segment
-       edges. At tt the residue falls 21 mV short of the ideal line at +-580 mV (6.6 mV from the
-       best line), so the OTA is not yet linear to +-300 mV per side. Open, listed.
+     - The own rows ``redundancy_linearity`` and ``redundancy_settling`` at every corner (CI);
+       see finding 7.
    * - 6
      - The noise budget left out Cf and Cp and counted the averaging twice.
      - moderate
-     - Corrected budget: the summing node holds kT(Cs + Cf + Cp); 144 to 161 uVrms per half.
-     - ``noise`` (stretch row) at every corner with the corrected formula: 168 uVrms at tt and
-       171 uVrms at ss_hot, an estimate from .noise.
+     - Corrected budget: the summing node holds kT(Cs + Cf + Cp).
+     - ``noise`` (stretch row), with Cs + Cf + Cp measured on the circuit (finding 23).
 
-Cases from the second reading
+Findings on the first landing
 -----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 9 26 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 7
+     - The OTA compresses at ss_hot inside the redundancy range: 49.1 dB at zero and 32.6 dB at
+       +-236 mV per side, because the cascode-bias diode and the cascode ran at very different
+       current densities and the folding node rose to 0.567 V.
+     - serious
+     - Each cascode gate comes from a replica of its cascode at the same current density,
+       standing on a res_high_po drop that follows the sinks' and loads' saturation voltage
+       through the constant-gm bias. The folding node sits 52 to 70 mV over the sinks' Vdsat at
+       every corner, rather than at a fixed 0.40 to 0.45 V, because the sinks were widened to
+       W = 4 um for a 0.6 V output at ss_hot. Gain 54.8 dB or more at zero and 51.6 dB or more
+       at +-472 mV differential at every corner (``ota_gain`` unit bench).
+     - ``redundancy_linearity`` and ``redundancy_settling`` at every corner (CI). At the crossing
+       of ss, 85 C and low passives the gain falls to 45.6 dB at +-472 mV (``make crossings``);
+       listed in the pending list.
+   * - 8
+     - The bootstrap overstresses its devices at turn-on: the plates fall to -0.7 V and
+       XMrelease sees up to 2.6 V, because kill released a gate delay after the boost capacitor
+       connected.
+     - serious
+     - A NOR pair makes enable and discharge that never overlap, and XMbottom holds the bottom
+       plate until GATE is halfway up (hold is the inverse of kill_mid, which follows GATE).
+     - Own rows ``stress`` and ``junction_bias`` at every corner on every device of half A's
+       bootstraps, sampling and DAC switches. Three attempts are recorded in the failure notes.
+       Junction bias is met at three corners and reaches 0.36 V at ff_cold. Stress is not met:
+       at turn-off the discharge cascode sees IN + Vth (1.99 V at ss_cold), the least that a
+       single cascode allows. Both rows are listed as unmet with their figures.
+   * - 9
+     - Settling was judged on a 250 mV residue, and read 0 for a dead half.
+     - serious
+     - Input steps from -597 to +597 mV and back, and -513 to +513 mV, each half swung to about
+       +-290 mV. The script fails a residue more than 25 mV from 4 (Vin - Vdac) and a chosen
+       swing under 200 mV.
+     - ``settling`` at every corner (CI), and the post-script tests with a dead and a railed
+       half.
+   * - 10
+     - The thresholds were measured off the flash, so the shared input's kickback onto the taps
+       (about 26 fC a tap) was never seen.
+     - serious
+     - The flash itself with one shared input and its real loads, searched by successive
+       approximation to a 4 mV bracket and a 1 mV ramp through it. The per-comparator rig stays
+       as a make target.
+     - ``thresholds`` at every corner and over 10 samples (CI).
+   * - 11
+     - Simulation cost four times what CI can hold: 21 to 26 s a whole-stage conversion, with
+       the clock generator's 40 staggered transitions per edge costing as much as the rest.
+     - serious
+     - A clock generator whose outputs are each one gate or two from CLK or one of three ramp
+       detectors (923 against 1,595 iterations per 100 ns, not the third that was aimed at), a
+       38-FET comparator, and the staircase in four parts.
+     - ``make cpu`` and the README's CPU table; the targets of 10 s and 3 s are listed where
+       missed.
+   * - 12
+     - A's calibration step had the wrong sign.
+     - serious
+     - A's step is Delta(i+1,1) - Delta(i,2), segment 0 of each half the reference.
+     - Not built yet: calbench with unequal planted shifts. Listed.
+   * - 13
+     - alpha had no usable error signal.
+     - serious
+     - A scaled before Delta is formed, error Delta - Delta(i,j), regressor b_A - 255.5.
+     - Not built yet: calbench with a planted gain mismatch. Listed.
+   * - 14
+     - 13-bit words overflow, and a shift by 6 truncates the estimators to nothing.
+     - serious
+     - 14-bit words with one fraction bit, estimators with 10 fraction bits.
+     - Not built yet: calbench at overrange and the reset test. Listed.
+   * - 15
+     - The kit's capacitor mismatch is too small to exercise the correction table.
+     - moderate
+     - Planted unequal shifts in calbench, the paper's programmed unit errors as a make target.
+     - Not built yet. Listed.
+
+Cases from further readings
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -83,27 +160,60 @@ Cases from the second reading
      - Severity
      - Fix
      - Covered by, and result
-   * - 7
+   * - 16
      - A start-up time taken against the run's own final current is 0 when the bias never
        starts, because leakage is then the final value.
      - serious
      - ``startup`` takes the conducting current from a separate operating point at full supply,
-       requires it within 40 % of the 20 uA design current, and counts until the ramped current
-       stays within 2 % of it. A run that never gets there prints the time from 90 % supply to
-       the end of the run, which is over the limit.
-     - The planted fault ``startup_kick_drain`` holds the bias off on a ramp and is caught
-       (25 us at tt on the 100 us ramp, against 5 us).
-   * - 8
-     - No bench drives the residue into the redundancy range, so an OTA that compresses past
-       +-0.17 V per side at ss_cold meets every row.
-     - serious
-     - Not built yet: conversions with the flash's decisions displaced, so both halves reach the
-       budgeted +-472 mV including OTA offset.
-     - Open, listed in the pending list. ``make segment`` shows the linearity at tt meanwhile.
-   * - 9
+       requires it between 10 and 30 uA (the design current is 20 uA), and counts until the
+       ramped current stays within 2 % of it. A run that never gets there prints the time from
+       90 % supply to the end of the run, which is over the limit.
+     - The planted fault ``startup_kick_drain`` holds the bias off on a ramp and is caught at
+       every corner (CI).
+   * - 17
      - Settling, phase margin and model agreement are required extracted, but a schematic can
        meet them.
      - serious
-     - Not built yet: with mdac_a drawn, ``settling`` and ``loop`` at every corner and the model
-       at typical must run on its fresh extraction, and fail without it.
-     - Open, listed in the pending list with the mdac_a layout.
+     - mdac_a is a listed cell with its layout, so every whole-stage bench simulates its fresh
+       extraction, and a missing extraction fails. Its own configuration holds DRC, LVS and
+       ``mdac_a_phase_margin``.
+     - ``signoff/mdac_a.toml`` and the models configuration (CI). The model's agreement waits for
+       the model.
+   * - 18
+     - Input steps with no rise time in the settling, thresholds and comparator decks.
+     - moderate
+     - Every input step ramps in 200 ps through the 50 ohm source.
+     - The decks themselves.
+   * - 19
+     - The post scripts' tests did not pin which half is worst: dropping one half's errors or
+       taking the larger phase margin still passed, and the loop and noise scripts had no tests.
+     - moderate
+     - Each script has a case where A is worst and one where B is worst, known-answer loop and
+       noise logs, and missing and garbled logs.
+     - ``make test`` (CI).
+   * - 20
+     - 122 of the 168 uV noise figure came from a hand term with Cp at its budget, while the
+       README called the whole figure an estimate from .noise.
+     - moderate
+     - The noise deck measures the summing node's whole capacitance, and the script says which
+       part is calculated from it and which comes from .noise.
+     - ``noise`` (stretch row, CI).
+   * - 21
+     - dac_half shared a file with dac_unit, so every run warned of redefined subcircuits.
+     - minor
+     - dac_half and the reference select logic (dac_select) have files of their own.
+     - Every bench.
+   * - 22
+     - ``make staircase`` failed on a fresh machine because only ``.ci/run`` installed gnuplot,
+       wrote over the committed plot, drew the residue drops as slanted lines and named no corner.
+     - minor
+     - The target installs gnuplot where it is missing, writes under build/, and the plot breaks
+       its lines at segment edges and names the corner and what was simulated.
+     - ``make staircase``.
+   * - 23
+     - The summing node carries more than the plan's 150 fF of parasitic capacitance.
+     - moderate
+     - None yet. The noise bench measures Cs + Cf + Cp, and most of Cp is the input pair's gate
+       and its Miller share through the hold switches, not wiring. The feedback factor falls from
+       0.17 to 0.15, which the settling and loop rows absorb.
+     - ``noise`` prints Cp for each half (CI); listed as a finding.

@@ -603,3 +603,27 @@ proc measure::device_stress {devices waves} {
     }
     return [list $worst {*}$worst_at $forward $forward_at]
 }
+
+# SEGMENT ERRORS
+
+# Mean reconstruction error of every segment of each half. rows holds {ones_a error_a ones_b error_b};
+# returns a dict from {half ones} to the mean error.
+proc measure::segment_means {rows} {
+    set sums [dict create]
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "a segment row needs 4 fields: $row"
+        }
+        lassign $row ones_a error_a ones_b error_b
+        foreach half {A B} ones [list $ones_a $ones_b] error [list $error_a $error_b] {
+            set key [list $half [expr {int($ones)}]]
+            dict lappend sums $key $error
+        }
+    }
+    set means [dict create]
+    foreach key [lsort [dict keys $sums]] {
+        set values [dict get $sums $key]
+        dict set means $key [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+    return $means
+}

@@ -16,11 +16,11 @@ foreach half {A B} {
 foreach first $normal second $reference {
     lassign $first labels values
     lassign $second labels_reference values_reference
-    lassign $labels step swung
+    lassign [string toupper $labels] step swung
     if {[llength $values] != 5 || [llength $values_reference] != 5} {
         error "conversion $step needs 5 numbers in each run"
     }
-    if {$labels ne $labels_reference} {
+    if {[string toupper $labels] ne [string toupper $labels_reference]} {
         error "the runs list conversion $labels against $labels_reference"
     }
     if {$swung ni {A B}} {

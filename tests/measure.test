@@ -284,4 +284,13 @@ test column-and-decisions {a field of each record, and decisions against half th
     list [measure::column $records 1] [measure::decisions [measure::column $records 2] 1.8]
 } -result {{0.5 0.6} {1 0}}
 
+test segment-means {each half's errors average by its own code} -body {
+    set means [measure::segment_means {{0 0.001 1 -0.002} {0 0.003 0 0.004} {1 -0.001 1 0.000}}]
+    list [dict get $means {A 0}] [dict get $means {A 1}] [dict get $means {B 0}] [dict get $means {B 1}]
+} -result {0.002 -0.001 0.004 -0.001}
+
+test segment-means-short {a row without its four fields fails} -body {
+    measure::segment_means {{0 0.001 1}}
+} -returnCodes error -match glob -result {*4 fields*}
+
 cleanupTests

@@ -29,8 +29,10 @@ XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14 MF=1
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14 MF=1
 
 .control
-foreach level 0 0.472 -0.472 0.6 -0.6
-  alterparam target = $level
+* Targets of the differential output: 0, +-472 mV and +-600 mV.
+foreach index 0 1 2 3 4
+  let level = ($index eq 1)*0.472 - ($index eq 2)*0.472 + ($index eq 3)*0.6 - ($index eq 4)*0.6
+  alterparam target = $&level
   reset
   op
   let fold = v(xota.xcore.foldp)
@@ -39,10 +41,29 @@ foreach level 0 0.472 -0.472 0.6 -0.6
   let outp_v = v(outp)
   let outn_v = v(outn)
   let offset = (v(inp) - v(inn))*1e3
-  echo "point $level fold $&fold $&fold_n vcasn $&vcasn out $&outp_v $&outn_v offset_mv $&offset"
+  echo "point $&level fold $&fold $&fold_n vcasn $&vcasn out $&outp_v $&outn_v offset_mv $&offset"
+  set fold_value = "$&fold"
+  set offset_value = "$&offset"
   ac lin 1 1k 1k
   let gain = db(mag((v(outp)-v(outn))/v(acin)))
-  echo "gain $level $&gain"
+  echo "gain $&level $&gain"
+  if $index = 0
+    echo "gain_zero_db = $&gain"
+    echo "fold_v = $fold_value"
+    echo "offset_mv = $offset_value"
+  end
+  if $index = 1
+    echo "gain_up_472_db = $&gain"
+  end
+  if $index = 2
+    echo "gain_down_472_db = $&gain"
+  end
+  if $index = 3
+    echo "gain_up_600_db = $&gain"
+  end
+  if $index = 4
+    echo "gain_down_600_db = $&gain"
+  end
 end
 .endc
 .end

@@ -4,7 +4,7 @@ UNITS := benches/unit/units.toml
 CORNER ?= tt
 VIEW := schematic, half A extracted
 JOBS ?= 8
-UNIT_BENCHES := clkgen_unit bootstrap_unit dac_unit_unit ladder_unit comparator_unit ota_unit bias_unit
+UNIT_BENCHES := clkgen_unit bootstrap_unit dac_unit_unit ladder_unit comparator_unit ota_unit ota_gain bias_unit
 
 .PHONY: test staircase plotter sine segment cpu thresholds_rig units signoff clean
 
@@ -13,7 +13,7 @@ test:
 	tclsh tests/all.tcl
 
 # Whole stage on the staircase in its four parts, with the plot of both halves
-staircase: plotter
+staircase: plotter layout
 	signoff sim $(CONFIG) staircase --corner $(CORNER) --at part=0,1,2,3 -j 4 --out build/staircase
 	tclsh scripts/plot_staircase.tcl $(CORNER) "$(VIEW)" build/staircase/staircase_$(CORNER).png build/staircase/spec/staircase/$(CORNER)_part_*
 
@@ -40,7 +40,7 @@ thresholds_rig:
 
 # Each block's own bench at the crossings of the specification's ranges
 crossings:
-	signoff sim benches/crossings.toml $(UNIT_BENCHES) ota_gain startup --corner slow_cold,fast_hot_low_supply,slow_passives_low,fast_passives_high -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml $(UNIT_BENCHES) startup --corner slow_cold,fast_hot_low_supply,slow_passives_low,fast_passives_high -j $(JOBS) --out build/crossings
 
 # Whole-stage staircase under three fixed-seed mismatch samples at tt, and each segment's mean error
 mismatch:
@@ -61,3 +61,7 @@ clean:
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac_a.tcl < /dev/null
+
+# The committed picture of the drawn block, from the GDS that `make layout` writes
+doc/mdac_a_layout.png: build/layout/mdac_a.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mdac_a.gds $@ 1100

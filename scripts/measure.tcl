@@ -7,13 +7,18 @@ namespace eval measure {
 # INPUT
 
 proc measure::read_log {path} {
+    return [read_file $path "simulation log"]
+}
+
+# The whole of a file; what names it in the error when it is missing.
+proc measure::read_file {path what {mode r}} {
     if {![file readable $path]} {
-        error "no simulation log at $path"
+        error "no $what at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
+    set handle [open $path $mode]
+    set data [read $handle]
     close $handle
-    return $text
+    return $data
 }
 
 # Lines that start with the tag, as lists of numbers. A marker word in the line may be named in skip.
@@ -404,12 +409,7 @@ proc measure::decisions {voltages supply} {
 
 # A binary ngspice raw file of one real analysis, as a dict of lower-case vector names to lists.
 proc measure::read_raw {path} {
-    if {![file readable $path]} {
-        error "no raw file at $path"
-    }
-    set handle [open $path rb]
-    set data [read $handle]
-    close $handle
+    set data [read_file $path "raw file" rb]
     set start [string first "Binary:\n" $data]
     if {$start < 0} {
         error "no binary section in $path"

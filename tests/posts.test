@@ -231,34 +231,132 @@ test sine-wrong-bit {one wrong code bit with its true residue shows as a 150 mV 
     expr {$error_a > 120 && $error_a < 150}
 } -result 1
 
-proc threshold_log {shift_b} {
+# The deck's records for true thresholds (V, j = -7 to 7): five halvings of the nominal +-64 mV,
+# then six 1 mV steps from 0.5 mV below the bracket.
+proc threshold_log {thresholds} {
     set log ""
-    for {set k 1} {$k <= 15} {incr k} {
-        set threshold [expr {($k - 8) * 0.075 + ($k % 2 ? $shift_b : 0.0)}]
-        for {set step 0} {$step < 12} {incr step} {
-            set vin [expr {round(1e4 * ($threshold - 0.0055 + 0.001 * $step)) / 1e4}]
-            append log "fine $k $vin [expr {$vin > $threshold ? 1.8 : 0.0}]\n"
+    for {set j -7} {$j <= 7} {incr j} {
+        set threshold [lindex $thresholds [expr {$j + 7}]]
+        set low [expr {$j * 0.075 - 0.064}]
+        set high [expr {$j * 0.075 + 0.064}]
+        for {set step 0} {$step < 5} {incr step} {
+            set vin [expr {($low + $high) / 2.0}]
+            if {$vin > $threshold} {
+                set high $vin
+            } else {
+                set low $vin
+            }
+            append log [format "search %d %.6g %g\n" $j $vin [expr {$vin > $threshold ? 1.8 : 0.0}]]
+        }
+        for {set step 0} {$step < 6} {incr step} {
+            set vin [expr {$low - 0.0005 + 0.001 * $step}]
+            append log [format "ramp %d %.6g %g\n" $j $vin [expr {$vin > $threshold ? 1.8 : 1.2e-6}]]
         }
     }
     return $log
 }
 
-test thresholds-nominal {nominal thresholds sit midway with no offset} -body {
-    set output [run_post thresholds_post.tcl [threshold_log 0.0]]
+# Nominal thresholds with the shifts in shift (j -> V) added
+proc shifted_thresholds {shift} {
+    set thresholds {}
+    for {set j -7} {$j <= 7} {incr j} {
+        set threshold [expr {$j * 0.075}]
+        if {[dict exists $shift $j]} {
+            set threshold [expr {$threshold + [dict get $shift $j]}]
+        }
+        lappend thresholds $threshold
+    }
+    return $thresholds
+}
+
+proc threshold_figures {shift} {
+    set output [run_post thresholds_post.tcl [threshold_log [shifted_thresholds $shift]]]
     regexp {b_mid_err_mv = (\S+)} $output -> error
     regexp {offset_rms_mv = (\S+)} $output -> offset
-    expr {$error < 1e-6 && $offset < 1e-6}
-} -result 1
+    return [list [format %.4f $error] [format %.4f $offset]]
+}
 
-test thresholds-shifted {every B threshold 3 mV high reads 3 mV} -body {
-    set output [run_post thresholds_post.tcl [threshold_log 0.003]]
+test thresholds-nominal {nominal thresholds sit midway with no offset} -body {
+    threshold_figures {}
+} -result {0.0000 0.0000}
+
+test thresholds-shifted {a B threshold 3 mV high reads 3 mV, and an rms over all 15} -body {
+    threshold_figures {-3 0.003}
+} -result {3.0000 0.7746}
+
+test thresholds-edge {the outer B threshold is judged against the full-scale edge} -body {
+    threshold_figures {7 -0.005}
+} -result {5.0000 1.2910}
+
+test thresholds-a-neighbour {an A threshold 4 mV high moves both its B neighbours' midpoints by 2 mV} -body {
+    threshold_figures {2 0.004}
+} -result {2.0000 1.0328}
+
+test thresholds-worst-positive {the worst B error is positive, before or after a smaller negative one} -body {
+    list [threshold_figures {-5 0.004 3 -0.002}] [threshold_figures {-5 -0.002 3 0.004}]
+} -result {{4.0000 1.1547} {4.0000 1.1547}}
+
+test thresholds-worst-negative {the worst B error is negative, before or after a smaller positive one} -body {
+    list [threshold_figures {-1 -0.006 5 0.002}] [threshold_figures {-1 0.002 5 -0.006}]
+} -result {{6.0000 1.6330} {6.0000 1.6330}}
+
+test thresholds-no-crossing {a threshold beyond its search window leaves a ramp with no crossing} -body {
+    run_post thresholds_post.tcl [threshold_log [shifted_thresholds {1 0.070}]]
+} -returnCodes error -match glob -result {*threshold 1: the comparator never decides high*}
+
+test thresholds-high-at-start {a ramp that starts high fails} -body {
+    run_post thresholds_post.tcl [threshold_log [shifted_thresholds {-4 -0.070}]]
+} -returnCodes error -match glob -result {*threshold -4: the comparator is already high*}
+
+test thresholds-missing {a comparator without its ramp fails} -body {
+    set log ""
+    foreach line [split [threshold_log [shifted_thresholds {}]] "\n"] {
+        if {![string match "ramp 6 *" $line]} {
+            append log $line\n
+        }
+    }
+    run_post thresholds_post.tcl $log
+} -returnCodes error -match glob -result {*found 84 records*}
+
+test thresholds-moved {a ramp step recorded under the wrong comparator fails} -body {
+    regsub {ramp 6 } [threshold_log [shifted_thresholds {}]] {ramp 5 } log
+    run_post thresholds_post.tcl $log
+} -returnCodes error -match glob -result {*threshold 5 has 7 ramp steps, not 6*}
+
+test thresholds-garbled {a garbled record fails} -body {
+    regsub {ramp 0 (\S+) } [threshold_log [shifted_thresholds {}]] {ramp 0 \1x } log
+    run_post thresholds_post.tcl $log
+} -returnCodes error -match glob -result {*garbled ramp record*}
+
+test thresholds-nan {a decision read as nan fails} -body {
+    regsub {(ramp -2 \S+) \S+} [threshold_log [shifted_thresholds {}]] {\1 nan} log
+    run_post thresholds_post.tcl $log
+} -returnCodes error -match glob -result {*garbled ramp record*}
+
+test thresholds-no-log {a missing log fails} -body {
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]
+    exec tclsh [file join $root scripts thresholds_post.tcl] 2>@1
+} -returnCodes error -match glob -result {*no simulation log*}
+
+test thresholds-rig {the per-comparator rig's 12 steps of 1 mV are read when the post is told so} -body {
+    set log ""
+    for {set j -7} {$j <= 7} {incr j} {
+        set threshold [expr {$j * 0.075 + ($j == 1 ? 0.002 : 0.0)}]
+        for {set step 0} {$step < 12} {incr step} {
+            set vin [expr {$j * 0.075 - 0.0055 + 0.001 * $step}]
+            append log [format "ramp %d %.6g %g\n" $j $vin [expr {$vin > $threshold ? 1.8 : 0.0}]]
+        }
+    }
+    set folder [makeDirectory rig]
+    set handle [open [file join $folder run.log] w]
+    puts -nonewline $handle $log
+    close $handle
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    set output [exec tclsh [file join $root scripts thresholds_post.tcl] 12 2>@1]
     regexp {b_mid_err_mv = (\S+)} $output -> error
-    expr {abs($error - 3.0) < 1e-6}
-} -result 1
-
-test thresholds-missing {a comparator without its fine steps fails} -body {
-    run_post thresholds_post.tcl [join [lrange [split [threshold_log 0.0] "\n"] 12 end] "\n"]
-} -returnCodes error -match glob -result {*12 fine steps*}
+    format %.4f $error
+} -result 2.0000
 
 # LOOP
 

@@ -154,23 +154,24 @@ save v(vdd) v(inp_src) v(inn_src)
 * SEARCH
 * Conversion m samples at m x 100 ns + 50 ns and its decision is read 9 ns later, where the next
 * input is set. Conversion 0 only settles the circuit. Each threshold takes 5 halvings of its
-* nominal +-64 mV, which leave a 4 mV bracket, then 6 steps of 1 mV from 0.5 mV below it.
+* nominal +-64 mV, which leave a 4 mV bracket, then 8 steps of 1 mV from 1.5 mV below it, so a
+* decision that differs by up to 1.5 mV from the search's is still inside the ramp.
 let level = -0.525
 let m = 0
 let j = -7
 stop when time > 59n
-tran 1n 16.7u 0 4n
+tran 1n 19.7u 0 4n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 foreach out tb0 ta0 tb1 ta1 tb2 ta2 tb3 ta3 tb4 ta4 tb5 ta5 tb6 ta6 tb7
   let low = j*75m - 64m
   let high = j*75m + 64m
   let step = 0
-  while step < 11
+  while step < 13
     if step < 5
       let next = (low + high)/2
     else
-      let next = low - 0.5m + (step - 5)*1m
+      let next = low - 1.5m + (step - 5)*1m
     end
 
     * NEXT CONVERSION

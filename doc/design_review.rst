@@ -99,9 +99,11 @@ Findings on the first landing
        plate until GATE is halfway up (hold is the inverse of kill_mid, which follows GATE).
      - Own rows ``stress`` and ``junction_bias`` at every corner on every device of half A's
        bootstraps, sampling and DAC switches. Three attempts are recorded in the failure notes.
-       Junction bias is met at three corners and reaches 0.36 V at ff_cold. Stress is not met:
-       at turn-off the discharge cascode sees IN + Vth (1.99 V at ss_cold), the least that a
-       single cascode allows. Both rows are listed as unmet with their figures.
+       On the extracted half A, junction bias is met at three corners and reaches 0.33 V at
+       ff_cold. Stress is not met: at turn-off GATE is still at IN + VDD while the plates and the
+       discharge path move under it (1.91 V at ss_cold against 1.80 V), and at turn-on the bottom
+       plate still dips below ground (1.99 V across XMbottom at ff_cold against 1.95 V). Both rows
+       are listed as unmet with their figures; a two-step discharge is the remedy we see.
    * - 9
      - Settling was judged on a 250 mV residue, and read 0 for a dead half.
      - serious
@@ -117,7 +119,9 @@ Findings on the first landing
      - The flash itself with one shared input and its real loads, searched by successive
        approximation to a 4 mV bracket and a 1 mV ramp through it. The per-comparator rig stays
        as a make target.
-     - ``thresholds`` at every corner and over 10 samples (CI).
+     - ``thresholds`` at every corner and over 10 samples (CI). In the clean-clone run one
+       sample's ramp started above its threshold, so the ramp now begins 1.5 mV below the
+       search's bracket and takes eight steps.
    * - 11
      - Simulation cost four times what CI can hold: 21 to 26 s a whole-stage conversion, with
        the clock generator's 40 staggered transitions per edge costing as much as the rest.
@@ -213,7 +217,8 @@ Cases from further readings
    * - 23
      - The summing node carries more than the plan's 150 fF of parasitic capacitance.
      - moderate
-     - None yet. The noise bench measures Cs + Cf + Cp, and most of Cp is the input pair's gate
-       and its Miller share through the hold switches, not wiring. The feedback factor falls from
-       0.17 to 0.15, which the settling and loop rows absorb.
+     - None yet. The noise bench measures Cs + Cf + Cp, 1,465 fF on the extracted half A at tt,
+       and most of Cp is the input pair's gate and its Miller share through the hold switches;
+       about 105 fF is wiring. The feedback factor falls from 0.17 to about 0.14, which the
+       settling and loop rows absorb.
      - ``noise`` prints Cp for each half (CI); listed as a finding.

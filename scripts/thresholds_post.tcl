@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# The per-comparator rig walks 12 steps, the search on the flash 6
-set ramp_steps [expr {$argc ? [lindex $argv 0] : 6}]
+# The per-comparator rig walks 12 steps, the search on the flash 8
+set ramp_steps [expr {$argc ? [lindex $argv 0] : 8}]
 
 set text [measure::read_log [file join $env(SIGNOFF_DIR) run.log]]
 set records [measure::records $text ramp]

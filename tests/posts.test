@@ -232,7 +232,7 @@ test sine-wrong-bit {one wrong code bit with its true residue shows as a 150 mV 
 } -result 1
 
 # The deck's records for true thresholds (V, j = -7 to 7): five halvings of the nominal +-64 mV,
-# then six 1 mV steps from 0.5 mV below the bracket.
+# then eight 1 mV steps from 1.5 mV below the bracket.
 proc threshold_log {thresholds} {
     set log ""
     for {set j -7} {$j <= 7} {incr j} {
@@ -248,8 +248,8 @@ proc threshold_log {thresholds} {
             }
             append log [format "search %d %.6g %g\n" $j $vin [expr {$vin > $threshold ? 1.8 : 0.0}]]
         }
-        for {set step 0} {$step < 6} {incr step} {
-            set vin [expr {$low - 0.0005 + 0.001 * $step}]
+        for {set step 0} {$step < 8} {incr step} {
+            set vin [expr {$low - 0.0015 + 0.001 * $step}]
             append log [format "ramp %d %.6g %g\n" $j $vin [expr {$vin > $threshold ? 1.8 : 1.2e-6}]]
         }
     }
@@ -316,12 +316,12 @@ test thresholds-missing {a comparator without its ramp fails} -body {
         }
     }
     run_post thresholds_post.tcl $log
-} -returnCodes error -match glob -result {*found 84 records*}
+} -returnCodes error -match glob -result {*found 112 records*}
 
 test thresholds-moved {a ramp step recorded under the wrong comparator fails} -body {
     regsub {ramp 6 } [threshold_log [shifted_thresholds {}]] {ramp 5 } log
     run_post thresholds_post.tcl $log
-} -returnCodes error -match glob -result {*threshold 5 has 7 ramp steps, not 6*}
+} -returnCodes error -match glob -result {*threshold 5 has 9 ramp steps, not 8*}
 
 test thresholds-garbled {a garbled record fails} -body {
     regsub {ramp 0 (\S+) } [threshold_log [shifted_thresholds {}]] {ramp 0 \1x } log

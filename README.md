@@ -8,9 +8,10 @@ and each half serves as the reference for the other. Each half reconstructs the 
 level plus a quarter of its residue. The calibration logic that follows compares the two
 reconstructions to measure every segment's shift.
 
-This release holds the whole stage as hand-written SPICE on the kit's devices, converting at the
-typical corner, with a bench for every transistor row of the specification. The real-number model,
-the calibration logic and the drawn mdac_a are not built yet (see `signoff/pending`).
+This release holds the whole stage as hand-written SPICE on the kit's devices, closed over the
+specification's corners, with half A's MDAC drawn in Magic and its extraction simulated in every
+whole-stage bench. The real-number model and the calibration logic are not built yet, and the
+bootstrap's voltage stress is not met yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -27,15 +28,16 @@ VREFP -- ladder (16 x res_high_po) -- VREFN          bias (constant-gm, start-up
 
 | Block | File | Contents |
 |---|---|---|
-| clkgen | `design/clkgen.spice` | NAND non-overlap core with RC delay lines; PH1, PH1E, PH2, LATCH and complements |
+| clkgen | `design/clkgen.spice` | three RC ramps with lvt detectors; each of PH1, PH1E, PH2, LATCH and their complements one gate or two from CLK or a detector |
 | bias | `design/bias.spice` | beta multiplier on res_high_po with start-up; OTA and preamp currents, VCMI, VPRE |
 | ladder | `design/ladder.spice` | 16 segments of 250 ohm between VREFN and VREFP |
-| bootstrap | `design/bootstrap.spice` | gate driver at IN + VDD for the NMOS sampling switches |
-| comparator | `design/comparator.spice` | 50 fF sampled front end, preamp, StrongARM, NAND SR latch |
+| bootstrap | `design/bootstrap.spice` | gate driver at IN + VDD for the NMOS sampling switches, with non-overlapping enable and discharge |
+| comparator | `design/comparator.spice` | 50 fF sampled front end, preamp, StrongARM, keeper latch driving Q and QB (38 FETs) |
 | flash | `design/flash.spice` | 15 comparators, one bootstrap driver per input side |
-| dac_unit, dac_half | `design/dac_unit.spice` | 100 fF (50 fF) unit per side, bottom-plate switches, PH2 & DEC & D gating |
-| ota | `design/ota.spice` | folded cascode, lvt PMOS pair, switched-capacitor CMFB |
-| mdac_a, mdac_b | `design/mdac_a.spice`, `design/mdac_b.spice` | eight units per side, Cf of two units, reset and hold switches, OTA |
+| dac_select | `design/dac_select.spice` | PH2 & DEC & D gating of a unit's reference switches |
+| dac_unit, dac_half | `design/dac_unit.spice`, `design/dac_half.spice` | 100 fF (50 fF) unit per side, bottom-plate switches |
+| ota | `design/ota.spice` | folded cascode, lvt PMOS pair, replica cascode bias, switched-capacitor CMFB |
+| mdac_a, mdac_b | `design/mdac_a.spice`, `design/mdac_b.spice` | eight units per side, Cf of two units, reset and hold switches, OTA; mdac_a drawn in `layout/` |
 | split_stage | `design/split_stage.spice` | the top level with reference decoupling |
 
 ## Ports of split_stage
@@ -55,47 +57,84 @@ and CMI. The top level joins each pair; the loop bench breaks them.
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of this revision (2026-12-20), on the schematic with
-the estimated wire loads. Every one is a transistor-level ngspice run at the specification's corners
-(ss_hot and ss_cold at 1.7 V, ff_cold at 1.9 V), with fixed-seed mismatch where the row asks for it.
+Figures from the whole `.ci/run` on a clean clone of this revision (2026-12-21), with half A's MDAC
+as its fresh Magic extraction (capacitance only) and every other block as its schematic with
+estimated wire loads. Every figure is a transistor-level ngspice run at the specification's corners
+(ss_hot and ss_cold at 1.7 V, ff_cold at 1.9 V), with fixed-seed mismatch at tt where the row asks
+for it. The rows below the line are the project's own, at every corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| staircase_typical, `recon_err_mv` | at most 6 mV | 4.01 | | | | met |
-| staircase, `recon_err_mv` | at most 6 mV | 4.01 | 5.65 | 3.77 | 4.34 | met |
-| settling, `settle_err_mv` | at most 2 mV | 0.012 | 0.93 | 0.30 | 0.028 | met |
-| ota_phase_margin, `pm_deg` | at least 60 deg | 90.0 | 90.9 | 90.0 | 89.3 | met |
-| cmfb_phase_margin, `cmfb_pm_deg` | at least 45 deg | 84.8 | 84.8 | 85.4 | 85.0 | met |
+| staircase_typical, `recon_err_mv` | at most 6 mV | 3.61 | | | | met |
+| staircase, `recon_err_mv` (worst of 4 parts) | at most 6 mV | 3.61 | 3.60 | 3.65 | 4.14 | met |
+| settling, `settle_err_mv` | at most 2 mV | 0.018 | 0.72 | 0.82 | 0.016 | met |
+| ota_phase_margin, `pm_deg` | at least 60 deg | 87.9 | 88.5 | 87.9 | 87.1 | met |
+| cmfb_phase_margin, `cmfb_pm_deg` | at least 45 deg | 85.7 | 85.3 | 86.8 | 86.5 | met |
 | bias_startup, `start_us` (1 us / 100 us ramp) | at most 5 us | 0.04 / 1.18 | 0.08 / 0.74 | 0.12 / 2.97 | 0.10 / 2.28 | met |
-| comparator_offset, sigma of 30 samples at tt | at most 10 mV | 6.79 | | | | met |
-| b_thresholds, `b_mid_err_mv` | at most 45 mV | 2.5 | 2.5 | 1.5 | 2.5 | met |
-| b_thresholds_mismatch, worst of 10 samples at tt | at most 45 mV | 16.5 | | | | met |
-| power, `power_mw` | at most 12 mW | 4.53 | | | | met |
-| noise, `noise_uvrms` (stretch, an estimate from .noise) | at most 180 uV | 168 | 171 | 103 | 160 | met |
+| comparator_offset, sigma of 30 samples at tt | at most 10 mV | 4.41 | | | | met |
+| b_thresholds, `b_mid_err_mv` | at most 45 mV | 2.0 | 2.0 | 2.0 | 2.5 | met |
+| b_thresholds_mismatch, worst of 10 samples at tt | at most 45 mV | 18.5 (9 samples) | | | | see below |
+| power, `power_mw` | at most 12 mW | 4.54 | | | | met |
+| noise, `noise_uvrms` (stretch, an estimate) | at most 180 uV | 187 | 199 | 111 | 174 | missed at tt and ss_hot (stretch) |
 | model_agreement, sndr_calibrated, calibration rows | | | | | | not built yet |
+| redundancy_linearity, `redundancy_inl_mv` | at most 2 mV | 0.13 | 0.39 | 0.14 | 0.06 | met |
+| redundancy_settling, `redundancy_settle_mv` | at most 2 mV | 0.05 | 0.27 | 0.20 | 0.02 | met |
+| stress, `stress_ratio` | at most 1 | 1.002 | 1.019 | 1.062 | 1.021 | not met, listed |
+| junction_bias, `forward_mv` | at most 300 mV | 288 | 252 | 253 | 332 | not met at ff_cold, listed |
+| mdac_a_phase_margin (`signoff/mdac_a.toml`), `pm_deg` | at least 60 deg | 88.1 | 88.8 | 88.6 | 87.3 | met |
 
-The loop bench also prints the OTA tail's headroom (VDD - VCMI - Vsg of the input pair): 0.84 V at
-tt, 0.76 V at ss_hot, 0.61 V at ss_cold and 0.91 V at ff_cold, against the 0.2 V the review asks
-for. Both loops cross over between 28 and 56 MHz.
+In that run the thresholds bench searched with a 1 mV ramp of six steps, and at mismatch sample 5
+the comparator for j = -7 was already high on the ramp's first step (0.5 mV below the bracket that
+the search had found), so that sample gave no value and the run failed. The ramp now takes eight
+steps from 1.5 mV below the bracket; the first five samples and ss_cold were run again with it, and doc/records.md gives their figures.
 
-Runs outside CI at tt, on the schematic:
+The loop bench also prints the OTA tail's headroom (VDD - VCMI - Vsg of the input pair): 0.85 V at
+tt, 0.77 V at ss_hot, 0.61 V at ss_cold and 0.92 V at ff_cold, against the 0.2 V the review asks
+for. The noise figure adds, in power, the charge that the summing node holds when PH1E opens,
+calculated as kT times the summing-node capacitance that the deck measures, referred through Cs,
+and the amplifier's noise at the residue from `.noise`. Cs + Cf + Cp measures 1,465 fF on the
+extracted half A and 1,370 fF on half B at tt, so Cp is above the plan's 150 fF (a listed
+finding). The measured capacitance includes the input pair's Miller share through the hold
+switches, which grows where those switches are weak (1,933 fF at ss_hot).
 
-| Run | Result |
-|---|---|
-| `make sine`, 4.6875 MHz at 1.18 Vpp, 32 conversions | worst error against the fitted sine 5.9 mV (A) and 4.2 mV (B), 48.4 and 50.0 dB before calibration |
-| `make segment`, half A held at four units | gain 3.900, 6.6 mV worst deviation from a line over +-579 mV of residue |
-| `make units` | every block's own bench runs at tt (ideal stand-in sources, figures in each bench) |
+The stress row covers every device of half A's bootstrap drivers, sampling switches and DAC
+switches on both clock edges, with the inputs at 1.2 V and 0.6 V. A device's gate to bulk is left
+out while its channel is inverted, and source and drain to bulk are judged as junctions by their
+forward bias. The redundancy rows hold each half's lowest, middle and highest code while its input
+sweeps the residue to +-536 mV, the 472 mV of the redundancy budget plus three sigma of the OTA's
+input offset over the feedback factor.
 
-The staircase at tt, both halves' codes and residues (`make staircase`):
+The staircase at tt, both halves' codes and residues, from the same run:
 
 ![staircase](doc/staircase.png)
+
+## Layout of mdac_a
+
+`layout/mdac_a.tcl` draws half A's MDAC in Magic, with `layout/ota.tcl` and `layout/bootstrap.tcl`
+for its amplifier and its two bootstrap drivers. Every device comes from the kit's generators and
+every wire is an explicit box. The capacitor array holds both sides' units, halves and feedback
+units in one common-centroid 5 x 5 core inside a ring of 24 dummy units tied to VSS. The OTA's
+input pair is interdigitated in common centroid with dummies at both ends, and its sinks,
+cascodes and loads are drawn as matched pairs. The block is 239.3 x 130.8 um (31,291 um2).
+
+![mdac_a layout](doc/mdac_a_layout.png)
+
+`signoff/mdac_a.toml` holds the block's own checks: zero DRC errors in Magic and in the kit's
+KLayout deck, an LVS match, capacitance-only extraction and `mdac_a_phase_margin` on the extraction.
+The planted fault `tests/faults/swapped_reference_select.patch` wires the P side's low reference
+switch of every unit to the N side's select line and is caught by LVS. From the extraction, the
+wiring adds about 104 fF to each summing node (of which about 45 fF is the capacitors' own plate
+overlap, which scales Cs and Cf alike), 37 fF to each folding node and 53 fF to each output. The
+picture is drawn by `make doc/mdac_a_layout.png` (`scripts/layout_png.py`, KLayout in batch mode).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending` with its reason. The configuration is
-`signoff/cersplitstage.toml`, which includes the locked limits in `signoff/cersplitstage.limits.toml`.
+failed stands in `signoff/pending` with its reason. The configurations are
+`signoff/cersplitstage.toml`, which includes the locked limits in
+`signoff/cersplitstage.limits.toml`, and `signoff/mdac_a.toml`, which includes
+`signoff/mdac_a.limits.toml`.
 
 The benches are plain ngspice decks in `benches/`. signoff supplies the models, temperature and the
 corner's parameters; the decks print their figures as `name = number`, and the Tcl scripts in
@@ -103,56 +142,62 @@ corner's parameters; the decks print their figures as `name = number`, and the T
 
 | Bench | Circuit and stimulus | Figure |
 |---|---|---|
-| staircase | whole stage, 64 steps across +-0.6 V, one conversion each | `recon_err_mv`, `power_mw` |
-| settling | whole stage, full-scale steps, then again with a 200 ns period | `settle_err_mv` |
+| staircase | whole stage, 16 of the 64 steps across +-0.6 V a part (`part` 0 to 3), after one warm-up conversion | `recon_err_mv`, `power_mw` |
+| settling | whole stage, steps between -597 and +597 mV and between -513 and +513 mV, then again with a 200 ns period | `settle_err_mv` |
 | loop | both MDACs held in amplify, double injection at OUT/FB and CMO/CMI | `pm_deg`, `cmfb_pm_deg`, `tail_headroom_v` |
+| mdac_loop | half A alone with its 0.4 pF loads, the same injection | `pm_deg` |
+| redundancy | each MDAC alone, three held codes, residue swept to +-536 mV, again at double-length phases | `redundancy_inl_mv`, `redundancy_settle_mv` |
+| stress | half A with the clock generator and bias, inputs at the ends of the range | `stress_ratio`, `forward_mv` |
 | startup | bias with its loads on 1 us and 100 us supply ramps | `start_us` |
 | comparator | comparator j = +7 on the whole ladder, 8 mV then 1 mV steps | `offset_mv` |
-| thresholds | all 15 comparators on the shared ladder, 8 mV then 1 mV steps | `b_mid_err_mv`, `offset_rms_mv` |
-| noise | each half in sampling and in amplify, `.noise` | `noise_uvrms` (an estimate) |
+| thresholds | the flash and ladder with one shared input and the MDACs' sampling loads; successive approximation to a 4 mV bracket, then a 1 mV ramp | `b_mid_err_mv`, `offset_rms_mv` |
+| noise | each half in sampling and in amplify, `.noise`, and the summing-node capacitance | `noise_uvrms` (an estimate) |
 
 ## Use
 
 Two commands do all the set-up:
 
-- `make staircase` runs the whole stage on the staircase at typical and writes `doc/staircase.png`
-  with both halves' codes and residues.
 - `make test` runs the project's own tests: the measurement scripts against signals with known
-  answers and against missing or garbled records. `.ci/run` calls it, then runs `signoff run` on
-  every configuration in `signoff/`, prints `signoff/pending`, and ends with the tests' count.
+  answers, against unequal halves in both orders, and against missing or garbled records. It takes
+  a few seconds. `.ci/run` calls it, draws mdac_a (`make layout`), runs `signoff run` on every
+  configuration in `signoff/`, prints `signoff/pending`, and ends with the tests' count.
+- `make staircase` draws mdac_a, runs the whole stage on the staircase's four parts at typical
+  (`CORNER=ss_cold make staircase` picks another corner) and writes
+  `build/staircase/staircase_tt.png`. It installs gnuplot from Debian's packages where it is
+  missing. With four cores free it takes about 7 minutes.
 
-Longer runs are make targets: `make sine` (a near-Nyquist full-scale sine on the whole stage,
-reconstructed samples against a fitted sine), `make segment` (half A with its code held while its
-input sweeps 75 mV past both segment edges) and `make units` (each block's own bench, with
-stand-in sources). `CORNER=ss_cold make sine` picks the corner. The plots use gnuplot, which
-`.ci/run` installs from Debian's packages.
+Longer runs are make targets, recorded in `doc/records.md`: `make crossings` (each block's own bench
+at the crossings of the specification's ranges), `make sine` (a near-Nyquist full-scale sine on the
+whole stage), `make mismatch` (the staircase under three mismatch samples, with each segment's
+error), `make cpu` (the CPU of a whole-stage and a flash conversion), `make segment` (half A with
+its code held), `make thresholds_rig` (each comparator with its own input on the shared ladder) and
+`make units` (each block's own bench, with stand-in sources).
 
 ## CPU time
 
-Every ngspice run uses one thread. The plan assumed 3 CPU seconds for a whole-stage conversion and
-0.5 s for a flash conversion. Measured at tt with the benches' settings (KLU, `trtol=2`, 1 ns print
-step) on this 8-core machine with every core busy, a whole-stage conversion takes about 21 s
-(staircase, 1485 s for 67 conversions) and a flash conversion about 11 s (the flash with its ladder,
-clock and bias, 122 s for 10 conversions including about 10 s of netlist expansion). The comparator
-alone is 66 transistors, so the flash is about two thirds of the stage's 1,590 transistors.
+Every ngspice run uses one thread. `make cpu` measures a whole-stage conversion at 12.4 s of CPU
+(1,362 Newton iterations) and a flash conversion at 6.8 s (1,285 iterations), at tt on the
+schematic, against 21 to 26 s and about 11 s before the clock generator and the comparator were
+redrawn. The targets were 10 s and 3 s, and both stay listed. With half A extracted, a whole-stage
+conversion costs more (the staircase's 17 conversions take about 6.5 minutes a part in CI).
 
-| Bench | Runs | CPU min each | CPU min |
+Wall minutes of each run in the clean-clone CI, eight at a time on 8 cores:
+
+| Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| staircase | 4 corners | 23 to 35 (ff_cold slowest) | 105 |
-| settling | 4 | 6 to 9 | 30 |
-| loop | 4 | 2.7 | 11 |
-| startup | 4 corners x 2 ramps | 0.1 | 1 |
-| noise | 4 | 0.2 to 0.7 | 2 |
-| comparator | 30 samples | 0.6 to 0.8 | 21 |
-| thresholds | 4 corners + 10 samples | 6 to 11 | 110 |
-| planted start-up fault | 8 | 0.1 | 1 |
-| total | | | 281 |
+| staircase | 4 corners x 4 parts | 6.2 to 6.7 | 103 |
+| settling | 4 | 7.4 to 9.5 | 33 |
+| loop | 4 | 10.8 to 12.7 | 45 |
+| redundancy | 4 | 7.7 to 9.8 | 34 |
+| stress | 4 | 0.4 to 0.5 | 2 |
+| startup | 4 corners x 2 ramps | under 0.1 | 0.4 |
+| noise | 4 | 0.4 to 2.6 | 4 |
+| comparator | 30 samples | 0.5 to 0.7 | 16 |
+| thresholds | 4 corners + 10 samples | 21.6 to 29.4 | 342 |
+| mdac_loop (`signoff/mdac_a.toml`) | 4 | 3.6 to 3.9 | 15 |
+| total | | | 594 |
 
-The whole `.ci/run` took 35.9 minutes of wall time on 8 cores (37.6 in an earlier run), over the
-30-minute aim. The slowest single run, the staircase at ff_cold, takes 35 minutes by itself, so packing cannot bring it under.
-A leaner comparator is the remedy we see, since the flash is two thirds of every whole-stage run.
-
-Because these times are several times the plan's, the thresholds bench does not walk one input through
-15 windows in turn. Each comparator gets its own input and drivers on the shared ladder, so all 15
-walk their windows in the same 23 conversions (8 mV steps over +-32 mV, then 12 steps of 1 mV), and
-the comparator bench uses the same search on one comparator.
+The whole `.ci/run` took 78.6 minutes of wall time on 8 cores, with two other simulations sharing
+the cores for most of it, against the 35-minute aim. The thresholds bench is the largest share:
+165 flash conversions a run at 14 runs, and its slowest run took 29.4 minutes, so the bench's own
+limit is 60 minutes. Its ramp has since grown by two conversions a threshold, about 18 % more.

@@ -18,6 +18,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Comparator
 
+- **A wide tail device did not mirror the W = 1 um diode.** Cause: narrow-width binning put a single W = 9 um device 21 to 38 % above nine W = 1 um copies. Fix: nf = 9 fingers of 1 um, within 3 % at every corner.
+- **False hysteresis at ff_cold in the unit bench.** Cause: the unit bench ran at ngspice's default trtol. Fix: `trtol=2` there too, as in every stage bench.
+
 - **State-dependent hysteresis.** Cause: the NAND SR latch loaded the two StrongARM outputs unequally, depending on its state, which added about 7 mV of hysteresis. Fix: equal inverters between the StrongARM and the latch; DEC comes from a NOR of the inverter outputs.
 - **Low preamp gain.** Cause: tail copies sitting at 0.2 V carried 52 uA instead of 70 uA, and the loads were short. Fix: nine tail copies, 42 um loads and a wider pair, for a gain near 8.8.
 - **Input attenuation raised the offset.** Cause: the pair's gate capacitance and its Miller-multiplied gate-drain capacitance left only 53 % of the sampled signal at the gates (7.2 mV offset sigma). Fix: cross-coupled neutralizing devices and a W = 10 um pair (5.5 mV).
@@ -34,11 +37,27 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Folding sinks noisier than the pair.** Cause: at 1.8 V the sinks had more gm than the input pair. Fix: L = 2 um sinks in strong inversion.
 - **Slow start-up on the 100 us ramp.** Cause: the mirror current still moved with VDD between 90 % and 100 % of the supply (4.3 to 5.2 us). Fix: bias devices at L = 4 um, at most 3.0 us.
 
+## Layout of mdac_a
+
+- **Resistors read back as generic poly.** Cause: Magic 8.3.629 leaves the resistor implant (86/20) and the cell boundary out of any `gds write` that follows a full DRC check, so res_high_po extracted as res_generic_po and LVS failed. Fix: the script writes the GDS before the DRC.
+- **A resistor without its guard ring was not extracted at all.** Cause: res_high_po drawn with guard 0 is not recognised as a device. Fix: guard 1, with the ring tied to VSS.
+- **Contact and metal 1 spacing at tap-ring corners.** Cause: tap strips crossing at the corners. Fix: the ring sides keep their contacts 0.7 um back and metal 1 runs the full length.
+- **Metal 3 spacing and area.** Cause: 0.6 um supply drops at 0.8 um pitch, small metal 3 pads in via stacks and square via2 pads on a 0.46 um track pitch. Fix: 1.0 to 1.1 um pitch, 0.5 x 0.5 um via3 pads and 0.45 x 0.28 um via2 pads along the tracks.
+- **An open capacitor plate.** Cause: after the OTA's row lines were reordered, the OUT columns ended below the sense capacitors' strips. Fix: each OUT column runs to the higher of its last row line and the strip.
+- **Unequal clock coupling into the summing nodes.** Cause: XMTP's gate strap ran past its SUMP strip while XMTN's ran past VCMI (0.57 against 0.19 fF of PH1E). Fix: XMTN mirrored and PH1E on the track furthest from the summing nodes (0.41 and 0.38 fF).
+- **BSP and BSN coupled 12 fF.** Cause: adjacent slice buses. Fix: bus order BSP, INP, INN, BSN (0.7 fF).
+- **Ideal wire loads failed LVS.** Cause: the drawn block's schematic and its OTA carried estimated wire-load capacitors. Fix: none in mdac_a and ota; half B keeps estimates at its own level, taken from the extraction of half A.
+
 ## Benches and measurement
 
 - **The staircase deck was refused with its part parameter.** Cause: signoff requires the literal `{part}` in the deck, and an expression that only uses `part` does not count. Fix: `.param judged_part={part}`.
 - **A held-code sweep sampled one point late.** Cause: the ramp term of the input function adds a whole step once its edge is done, so conversion m sampled point m and the last point twice. Fix: the sweep subtracts one step.
 - **A cell that used another cell's subcircuit was refused.** Cause: signoff requires a cell's schematic to define every subcircuit that it uses unless that subcircuit is a listed cell, and dac_half used dac_unit's select logic. Fix: the select logic is the cell dac_select, used by both.
+- **The thresholds search cost 36 CPU minutes a run with both MDACs as the flash's load.** Cause: the MDACs' OTAs and reference switches act only after the flash decides, yet set time steps. Fix: the bench hangs on the shared input what each MDAC loads it with while sampling (bootstraps, bottom-plate switches, capacitors, reset switch and the OTA's input gate), 18 minutes a run.
+- **A threshold run near signoff's 30-minute limit.** Cause: 165 flash conversions with the MDACs' sampling loads take 18 to 26 CPU minutes, more when eight runs share the cores. Fix: the bench's limit is 60 minutes.
+- **A threshold ramp that started above its threshold.** Cause: in the clean-clone CI, mismatch sample 5's comparator j = -7 decided low at -525.0 mV in the search but high at -525.5 mV on the ramp, which began only 0.5 mV below the bracket, so the run gave no threshold. Fix: the ramp begins 1.5 mV below the bracket and takes eight steps.
+- **A design run that started sixteen simulations.** Cause: `signoff sim` on a bench that a mismatch row uses runs that row's samples too. Fix: `--samples 0` while designing.
+- **The shared input moves the thresholds toward zero.** Found, not failed: with one input for all 15 comparators the thresholds sit up to 3 mV (tt) and 5 mV (ss_cold) nearer zero than with a separate input for each, the tap kickback and settling that the plan's 5 mV allowance covers.
 - **The summing-node capacitance read several picofarads.** Cause: a test current into one summing node also flows through the reset switch into VCMI, whose divider and decoupling add their own reactance. Fix: the current is pushed into one summing node and pulled from the other, which leaves VCMI at rest.
 
 - **Comparator decisions wrong by 10 to 20 mV.** Cause: with ngspice's default truncation-error tolerance and a 1 ns step limit, the floating preamp-side plates and the StrongARM's regeneration were integrated too coarsely, so decisions near a threshold went either way and varied from run to run. Fix: `trtol=2` in every transient deck. On the comparator bench at tt this gives the same threshold within 1 mV as a 0.1 ns step limit. On 14 whole-stage conversions, a 0.1 ns step limit moved no residue by more than 0.1 mV where the decisions agreed, and a 4 ns limit at `trtol=2` moved none by more than 0.01 mV.
@@ -53,4 +72,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Open
 
 - **Bootstrap stress at turn-off.** See the third bootstrap attempt above: the stress row is listed as unmet with its figures.
-- **Summing-node capacitance over budget.** The noise bench measures Cs + Cf + Cp at 1,335 fF on half A's schematic at tt, so Cp is 335 fF against the plan's 150 fF. Most of it is the input pair's gate (W 60 um, L 0.35 um) and its Miller share through the hold switches, not wiring. The feedback factor is 0.15 rather than 0.17, and the noise estimate rises to 184 uVrms.
+- **Summing-node capacitance over budget.** The noise bench measures Cs + Cf + Cp at 1,335 fF on half A's schematic and 1,465 fF on its extraction at tt, so Cp is 335 to 465 fF against the plan's 150 fF. Most of it is the input pair's gate (W 60 um, L 0.35 um) and its Miller share through the hold switches; about 105 fF is wiring. The feedback factor is about 0.14 rather than 0.17, and the noise estimate rises to 187 uVrms at tt.

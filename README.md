@@ -57,11 +57,13 @@ and CMI. The top level joins each pair; the loop bench breaks them.
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of this revision (2026-12-21), with half A's MDAC
-as its fresh Magic extraction (capacitance only) and every other block as its schematic with
+Figures from the whole `.ci/run` on a clean clone of commit a435fd2 (2026-12-21), with half A's
+MDAC as its fresh Magic extraction (capacitance only) and every other block as its schematic with
 estimated wire loads. Every figure is a transistor-level ngspice run at the specification's corners
 (ss_hot and ss_cold at 1.7 V, ff_cold at 1.9 V), with fixed-seed mismatch at tt where the row asks
-for it. The rows below the line are the project's own, at every corner.
+for it. redundancy_linearity, redundancy_settling, stress and junction_bias are the project's own
+rows, at every corner. That run ended `SIGNOFF PASS` for mdac_a and failed for the stage on the
+one threshold sample described below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -86,7 +88,8 @@ for it. The rows below the line are the project's own, at every corner.
 In that run the thresholds bench searched with a 1 mV ramp of six steps, and at mismatch sample 5
 the comparator for j = -7 was already high on the ramp's first step (0.5 mV below the bracket that
 the search had found), so that sample gave no value and the run failed. The ramp now takes eight
-steps from 1.5 mV below the bracket; the first five samples and ss_cold were run again with it, and doc/records.md gives their figures.
+steps from 1.5 mV below the bracket. The first five samples and ss_cold were run again with it,
+and `doc/records.md` gives their figures.
 
 The loop bench also prints the OTA tail's headroom (VDD - VCMI - Vsg of the input pair): 0.85 V at
 tt, 0.77 V at ss_hot, 0.61 V at ss_cold and 0.92 V at ff_cold, against the 0.2 V the review asks

@@ -75,7 +75,7 @@ one threshold sample described below.
 | bias_startup, `start_us` (1 us / 100 us ramp) | at most 5 us | 0.04 / 1.18 | 0.08 / 0.74 | 0.12 / 2.97 | 0.10 / 2.28 | met |
 | comparator_offset, sigma of 30 samples at tt | at most 10 mV | 4.41 | | | | met |
 | b_thresholds, `b_mid_err_mv` | at most 45 mV | 2.0 | 2.0 | 2.0 | 2.5 | met |
-| b_thresholds_mismatch, worst of 10 samples at tt | at most 45 mV | 18.5 (9 samples) | | | | see below |
+| b_thresholds_mismatch, worst of 10 samples at tt | at most 45 mV | 18.5 (9 samples; sample 5 see below) | | | | met after the rerun below |
 | power, `power_mw` | at most 12 mW | 4.54 | | | | met |
 | noise, `noise_uvrms` (stretch, an estimate) | at most 180 uV | 187 | 199 | 111 | 174 | missed at tt and ss_hot (stretch) |
 | model_agreement, sndr_calibrated, calibration rows | | | | | | not built yet |
@@ -88,7 +88,8 @@ one threshold sample described below.
 In that run the thresholds bench searched with a 1 mV ramp of six steps, and at mismatch sample 5
 the comparator for j = -7 was already high on the ramp's first step (0.5 mV below the bracket that
 the search had found), so that sample gave no value and the run failed. The ramp now takes eight
-steps from 1.5 mV below the bracket. The first five samples and ss_cold were run again with it,
+steps from 1.5 mV below the bracket. The first five samples, tt and ss_cold were run again with it
+(`signoff sim`, schematic flash): every threshold came out as in the CI run, sample 5 read 18.0 mV,
 and `doc/records.md` gives their figures.
 
 The loop bench also prints the OTA tail's headroom (VDD - VCMI - Vsg of the input pair): 0.85 V at
@@ -198,6 +199,7 @@ Wall minutes of each run in the clean-clone CI, eight at a time on 8 cores:
 | comparator | 30 samples | 0.5 to 0.7 | 16 |
 | thresholds | 4 corners + 10 samples | 21.6 to 29.4 | 342 |
 | mdac_loop (`signoff/mdac_a.toml`) | 4 | 3.6 to 3.9 | 15 |
+| planted start-up fault | 4 corners x 2 ramps | under 0.1 | 0.4 |
 | total | | | 594 |
 
 The whole `.ci/run` took 78.6 minutes of wall time on 8 cores, with two other simulations sharing

@@ -93,3 +93,24 @@ the machine's other cores busy. The first landing's figures are from its own rec
 Neither target is met. The clock generator's own cost fell by 42 % and the comparator by 28 FETs,
 but both conversions still take about 1,300 Newton iterations, because the comparators' and the
 switches' own edges now set the time steps.
+
+## Thresholds with the wider ramp
+
+After the clean-clone CI, whose mismatch sample 5 gave no threshold, the ramp was widened to eight
+1 mV steps from 1.5 mV below the search's bracket. These runs of the new deck (`signoff sim` of the
+thresholds bench, on the schematic flash) give the B thresholds' worst distance from midway and the
+rms offset of all 15, in mV:
+
+| Run | b_mid_err_mv | offset_rms_mv |
+|---|---|---|
+| tt | 2.0 | 4.37 |
+| ss_cold | 2.0 | 8.30 |
+| tt, sample 1 | 15.5 | 7.71 |
+| tt, sample 2 | 13.5 | 7.65 |
+| tt, sample 3 | 10.0 | 5.12 |
+| tt, sample 4 | 15.0 | 9.25 |
+| tt, sample 5 | 18.0 | 8.41 |
+
+The thresholds of the first six runs are the same as in the CI run, to the millivolt. Sample 5
+now finds comparator j = -7 at -526 mV, and over all ten samples the worst B distance from midway
+is 18.5 mV (sample 5 here, the other nine from the CI run).

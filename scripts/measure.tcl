@@ -564,6 +564,8 @@ proc measure::device_stress {devices waves} {
     set worst_at {{} {} 0}
     set forward -1e9
     set forward_at {}
+    set times [dict get $waves time]
+    set length [llength $times]
     foreach device $devices {
         lassign $device path kind drain gate source bulk
         set columns {}
@@ -576,7 +578,6 @@ proc measure::device_stress {devices waves} {
                 error "no waveform of net $net, needed by $path"
             }
         }
-        set length [llength [dict get $waves time]]
         set sign [expr {$kind eq "n" ? 1.0 : -1.0}]
         for {set k 0} {$k < $length} {incr k} {
             set volts {}
@@ -590,13 +591,13 @@ proc measure::device_stress {devices waves} {
                 if {$name eq "gate-bulk" && $inverted} {continue}
                 if {abs($across) > $worst} {
                     set worst [expr {abs($across)}]
-                    set worst_at [list $path $name [lindex [dict get $waves time] $k]]
+                    set worst_at [list $path $name [lindex $times $k]]
                 }
             }
             foreach junction [list [expr {$sign * ($vb - $vs)}] [expr {$sign * ($vb - $vd)}]] {
                 if {$junction > $forward} {
                     set forward $junction
-                    set forward_at [list $path [lindex [dict get $waves time] $k]]
+                    set forward_at [list $path [lindex $times $k]]
                 }
             }
         }

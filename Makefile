@@ -6,7 +6,7 @@ VIEW := schematic, half A extracted
 JOBS ?= 8
 UNIT_BENCHES := clkgen_unit bootstrap_unit dac_unit_unit ladder_unit comparator_unit ota_unit ota_gain bias_unit
 
-.PHONY: test staircase plotter sine segment cpu thresholds_rig units signoff clean
+.PHONY: test staircase plotter sine segment cpu thresholds_rig units signoff clean model calbench calreset paper datasheet_plots
 
 # Measurement scripts against known answers and broken records
 test:
@@ -50,6 +50,30 @@ mismatch:
 # Each block on its own bench
 units:
 	signoff sim $(UNITS) $(UNIT_BENCHES) --corner $(CORNER) -j $(JOBS) --out build/units
+
+# Real-number model at one corner: the corner characterised on transistors, then the model and the
+# calibration logic over 20,000 conversions
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# Calibration logic around the stage model, bit for bit, with planted shifts and a gain mismatch
+calbench:
+	tclsh benches/calbench.tcl
+
+# Unknown output bits of the calibration logic after reset, in Icarus
+calreset:
+	tclsh benches/calreset.tcl
+
+# The reference paper's test on the model: every unit capacitor off nominal by 0.5, 1 and 5 %
+paper: plotter
+	tclsh scripts/paper_test.tcl build/paper
+	for sigma in 0.5 1.0 5.0; do tclsh scripts/plot_calibration.tcl sigma_$$sigma build/paper/sigma_$$sigma build/paper; done
+	cat build/paper/paper.dat
+
+# The datasheet's plots from the run folders of the last `signoff run` of the stage
+datasheet_plots: plotter
+	tclsh scripts/plot_datasheet.tcl build/signoff/cersplitstage/spec tt "half A extracted" doc
+	for corner in ss_hot ss_cold; do tclsh scripts/plot_calibration.tcl $$corner build/signoff/cersplitstage/spec/model/$$corner doc; done
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)

@@ -32,6 +32,7 @@ save v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(inp_src) v(inn_src)
 tran 1n 1.005u 0 4n
 linearize v(resp_a) v(resn_a) v(resp_b) v(resn_b) v(inp_src) v(inn_src) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
+wrdata settling_wave.txt v(inp_src)-v(inn_src) v(resp_a)-v(resn_a) v(resp_b)-v(resn_b)
 let dt = time[1] - time[0]
 let m = 2
 while m < 10

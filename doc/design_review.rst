@@ -135,22 +135,25 @@ Findings on the first landing
      - A's calibration step had the wrong sign.
      - serious
      - A's step is Delta(i+1,1) - Delta(i,2), segment 0 of each half the reference.
-     - Not built yet: calbench with unequal planted shifts. Listed.
+     - ``calbench`` plants unequal shifts of both signs in both halves and a gain mismatch;
+       the planted fault ``cal_a_step_sign`` (A's step with the opposite sign) is caught (CI).
    * - 13
      - alpha had no usable error signal.
      - serious
      - A scaled before Delta is formed, error Delta - Delta(i,j), regressor b_A - 255.5.
-     - Not built yet: calbench with a planted gain mismatch. Listed.
+     - ``calbench`` checks alpha against the planted ratio G_B/G_A; the planted fault
+       ``cal_lms_on_delta`` (LMS on Delta itself) is caught (CI). See finding 24.
    * - 14
      - 13-bit words overflow, and a shift by 6 truncates the estimators to nothing.
      - serious
      - 14-bit words with one fraction bit, estimators with 10 fraction bits.
-     - Not built yet: calbench at overrange and the reset test. Listed.
+     - ``calbench`` holds inputs of +-0.8 V, where D_B must read 2303.5 and -255.5; the planted
+       fault ``cal_13bit_words`` is caught there. ``calreset`` counts unknown output bits (CI).
    * - 15
      - The kit's capacitor mismatch is too small to exercise the correction table.
      - moderate
      - Planted unequal shifts in calbench, the paper's programmed unit errors as a make target.
-     - Not built yet. Listed.
+     - ``calbench`` (CI) and ``make paper``, recorded in the datasheet.
 
 Cases from further readings
 ---------------------------
@@ -222,3 +225,17 @@ Cases from further readings
        about 105 fF is wiring. The feedback factor falls from 0.17 to about 0.14, which the
        settling and loop rows absorb.
      - ``noise`` prints Cp for each half (CI); listed as a finding.
+   * - 24
+     - alpha settles in 13,000 to 15,000 conversions on a full-scale sine for step sizes from 2^-19 to
+       2^-23,
+       because the regressor b_A - 255.5 averages about -64 and +64 over the two regions of an A
+       segment, which couples alpha to the estimators; their slowest shared mode decays at about a
+       quarter of the estimators' own rate.
+     - moderate
+     - None in the logic, which keeps the reviewed regressor. An alpha error d tilts both tables by
+       about 128 d LSB a segment, a gain change rather than distortion, so the calibrated SNDR is
+       met well inside 20,000 conversions. A regressor centred on each region (b_A - 191.5 and
+       b_A - 319.5) settled alpha in about 3,000 conversions on a draft of the logic and is the
+       remedy we see; it changes the reviewed scheme and is not built.
+     - ``calbench`` checks the offsets after removing one common fitted tilt from conversion 6,000,
+       and the tilt and alpha from conversion 16,000 (CI); the model rows (CI).

@@ -22,7 +22,7 @@ foreach record $current {
 }
 
 proc loop_margin {half mode} {
-    global series shunt
+    global series shunt env
     set frequencies {}
     set gains {}
     foreach tone {2 3 4 6 8 12 16 24 32 48 64 96 128} {
@@ -38,6 +38,12 @@ proc loop_margin {half mode} {
         lappend frequencies [expr {$tone * 2.5e6}]
         lappend gains [measure::injected_loop_gain $vy $ix $vx]
     }
+    set table [open [file join $env(SIGNOFF_DIR) loop_${half}_${mode}.dat] w]
+    puts $table "# frequency_hz gain_db phase_deg"
+    foreach frequency $frequencies gain $gains {
+        puts $table [format "%.6g %.4f %.3f" $frequency [expr {20.0 * log10([measure::cabs $gain])}] [measure::cangle $gain]]
+    }
+    close $table
     return [measure::phase_margin $frequencies $gains]
 }
 

@@ -291,6 +291,39 @@ proc measure::input_noise {kt total_capacitance sampling_capacitance residue gai
     return [expr {hypot($sampled, $amplified)}]
 }
 
+# Per half: the charge that the summing node holds when PH1E opens, kT(Cs + Cf + Cp) a side, referred
+# to the input through Cs, and the residue noise from .noise in amplify over the gain of 4. The held
+# charge is calculated from the summing-node capacitance that the noise deck measures, with Cs eight of
+# the kit's units at this corner; the amplifier's part comes from .noise. The summing-node noise of
+# the sampling .noise is returned only: the weakly driven bottom plates of that operating point leave
+# Cs out of it. Returns a dict of half (a, b) to {total node parasitic held}, in V rms and F.
+proc measure::half_noise {text temp_celsius} {
+    set kt [expr {1.380649e-23 * ($temp_celsius + 273.15)}]
+    lassign [lindex [records $text unit_capacitor] end] unit
+    if {$unit < 50e-15 || $unit > 150e-15} {
+        error "the unit capacitor reads [format %.3g $unit] F"
+    }
+    set sampling [labelled_records $text sampling 1]
+    set amplify [labelled_records $text amplify 1]
+    set nodes [labelled_records $text summing_node 1]
+    set result {}
+    foreach half {a b} {
+        set held [lindex [lsearch -inline -index 0 $sampling $half] 1 0]
+        set residue [lindex [lsearch -inline -index 0 $amplify $half] 1 0]
+        set node [lindex [lsearch -inline -index 0 $nodes $half] 1 0]
+        if {$held eq "" || $residue eq "" || $node eq ""} {
+            error "half $half lacks a sampling, amplify or summing-node record"
+        }
+        set parasitic [expr {$node - 10 * $unit}]
+        if {$parasitic < 0 || $node > 20 * $unit} {
+            error [format "half %s: the summing node measures %.0f fF against ten units of %.1f fF" $half [expr {1e15 * $node}] [expr {1e15 * $unit}]]
+        }
+        set total [input_noise $kt $node [expr {8 * $unit}] $residue 4.0]
+        dict set result $half [dict create total $total node $node parasitic $parasitic held $held]
+    }
+    return $result
+}
+
 # SINE FIT
 
 # Least-squares fit of a + b cos(w n) + c sin(w n) to samples n = 0, 1, ..., with w = 2 pi cycles / count.

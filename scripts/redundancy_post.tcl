@@ -21,6 +21,8 @@ foreach record $points {
 
 set deviations {}
 set settling {}
+set table [open [file join $env(SIGNOFF_DIR) redundancy.dat] w]
+puts $table "# half code vin_v residue_v line_v residue_double_v"
 foreach half {A B} {
     set codes [lsort -integer [lmap key [dict keys $sweeps] {expr {[lindex $key 0] eq $half ? [lindex $key 1] : [continue]}}]]
     if {[llength $codes] != 3} {
@@ -46,6 +48,10 @@ foreach half {A B} {
         }
         puts [format "half %s code %d: gain %.4f, %.2f mV from the line" $half $code $slope [expr {1e3 * [measure::worst_abs $errors]}]]
         lappend deviations {*}$errors
+        foreach point $normal again $double error $errors {
+            puts $table [format "%s %d %.6f %.6f %.6f %.6f" $half $code [lindex $point 2] [lindex $point 3] [expr {[lindex $point 3] - $error}] [lindex $again 3]]
+        }
+        puts $table "\n"
         foreach first $normal second $double {
             if {abs([lindex $first 2] - [lindex $second 2]) > 1e-3} {
                 error "half $half code $code point [lindex $first 1] sampled other inputs in the two runs"
@@ -54,5 +60,6 @@ foreach half {A B} {
         }
     }
 }
+close $table
 measure::figure redundancy_inl_mv [expr {1e3 * [measure::worst_abs $deviations]}]
 measure::figure redundancy_settle_mv [expr {1e3 * [measure::worst_abs $settling]}]

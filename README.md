@@ -10,8 +10,11 @@ reconstructions to measure every segment's shift.
 
 This release holds the whole stage as hand-written SPICE on the kit's devices, closed over the
 specification's corners, with half A's MDAC drawn in Magic and its extraction simulated in every
-whole-stage bench. The real-number model and the calibration logic are not built yet, and the
-bootstrap's voltage stress is not met yet (see `signoff/pending`).
+whole-stage bench. A real-number SystemVerilog model of the stage takes its per-segment gains and
+offsets, the flash thresholds and the noise from transistor runs at the same corner, and the
+calibration logic in SystemVerilog goes through the kit's stock OpenROAD flow. The datasheet in
+`doc/datasheet.md` gives every row of the specification with its figure at each corner. The
+bootstrap's voltage stress is not met (see `signoff/pending`).
 
 ## Block diagram
 
@@ -39,6 +42,8 @@ VREFP -- ladder (16 x res_high_po) -- VREFN          bias (constant-gm, start-up
 | ota | `design/ota.spice` | folded cascode, lvt PMOS pair, replica cascode bias, switched-capacitor CMFB |
 | mdac_a, mdac_b | `design/mdac_a.spice`, `design/mdac_b.spice` | eight units per side, Cf of two units, reset and hold switches, OTA; mdac_a drawn in `layout/` |
 | split_stage | `design/split_stage.spice` | the top level with reference decoupling |
+| calibration | `rtl/calibration.sv` | segment-shift estimators, LMS gain term, correction table and corrected mean (SystemVerilog) |
+| stage_model | `model/stage_model.sv` | real-number model of the stage with ideal 9-bit backends |
 
 ## Ports of split_stage
 
@@ -54,6 +59,63 @@ VREFP -- ladder (16 x res_high_po) -- VREFN          bias (constant-gm, start-up
 
 The MDACs bring their amplify loop out at OUTP/OUTN and FBP/FBN, and their common-mode loop at CMO
 and CMI. The top level joins each pair; the loop bench breaks them.
+
+## Calibration logic
+
+`rtl/calibration.sv` takes each conversion's thermometer codes TA and TB and both backend codes,
+one conversion a cycle at 10 MHz with a synchronous reset. It forms D_A = 256 k_A + 128 +
+alpha (b_A - 255.5) and D_B = 256 k_B + b_B - 255.5 in 11-bit LSBs and their difference Delta. IIR
+estimators (mu = 1/64) average Delta in region (i,1), where k_A = k_B = i, and in region (i,2),
+where k_B = i + 1. B's step at segment i is Delta(i,1) - Delta(i,2) and A's is
+Delta(i+1,1) - Delta(i,2), segment 0 of each half being the reference, and their running sums are
+the correction table. alpha follows an LMS update with the error Delta - Delta(i,j) of the
+conversion's region and the regressor b_A - 255.5. The output is the mean of the corrected
+halves, saturated to -255.5 and 2303.5, the span of the halves' own words, so that a full-scale
+input keeps its overrange. A conversion with a backend code at either rail leaves the estimators
+and alpha alone.
+
+| Port | Direction | Width | Notes |
+|---|---|---|---|
+| clk | input | 1 | conversion clock, 10 MHz |
+| rst | input | 1 | synchronous, active high |
+| ta, tb | input | 7, 8 | thermometer codes of A and B |
+| code_a, code_b | input | 9, 9 | backend codes of A and B |
+| dout | output | 14 | corrected mean, signed, one fraction bit; conversion n appears after rising edge n + 2 |
+| reg_addr | input | 5 | register address |
+| reg_data | output | 16 | register read, valid one clock after reg_addr |
+
+| Address | Register | Format | Reset |
+|---|---|---|---|
+| 0 to 7 | offset of A's segment 0 to 7 | signed, 4 fraction bits (LSB/16); segment 0 reads 0 | 0 |
+| 8 to 16 | offset of B's segment 0 to 8 | signed, 4 fraction bits; segment 0 reads 0 | 0 |
+| 17 | alpha | signed, 14 fraction bits (1.0 reads 16384), held within 0.5 and 1.5 | 16384 |
+| 18 to 31 | none | reads 0 | 0 |
+
+D_A, D_B and Delta are 14-bit signed words with one fraction bit. The estimators carry 10
+fraction bits (six for mu's shift and four against truncation) and are rounded into the table.
+alpha's step is 2^-20 per LSB squared.
+
+## Real-number model
+
+`model/stage_model.sv` converts one sample a clock. Comparator j trips when the input exceeds its
+threshold T_j, and half h with code k gives
+
+    Vres = G(h,k) (Vin - Vdac(h,k)) + O(h,k) + G(h,k) n(h)
+
+where n is Gaussian at the half's input-referred noise, drawn from a seeded generator of the model's
+own so that Icarus and Verilator give the same run. An ideal 9-bit backend quantises each residue
+over +-600 mV. The parameters come from a file of `threshold`, `gain`, `offset` and `noise`
+entries, and a missing, repeated or garbled entry stops the model.
+
+The `model` bench (`benches/model.tcl`) writes every parameter at the corner it runs at. Each MDAC
+holds every code at two inputs per segment, with the flash's ladder on the references, and a
+straight line through the two residues gives G and O. Every comparator searches its own threshold
+by six halvings of +-64 mV on the shared ladder, and the noise deck gives each half's noise. The
+model and the calibration logic then convert a 1.2 Vpp sine of 1031 cycles in 4,096 conversions
+for 20,000 conversions in Icarus, and a four-parameter sine fit on the last 4,096 gives the SNDR
+before and after calibration. At tt the whole stage also converts 27 inputs, three or more in
+every segment of both halves and none of them a fit input, and the model's residue is compared
+with the stage's at the end of amplify.
 
 ## Results
 

@@ -73,3 +73,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Bootstrap stress at turn-off.** See the third bootstrap attempt above: the stress row is listed as unmet with its figures.
 - **Summing-node capacitance over budget.** The noise bench measures Cs + Cf + Cp at 1,335 fF on half A's schematic and 1,465 fF on its extraction at tt, so Cp is 335 to 465 fF against the plan's 150 fF. Most of it is the input pair's gate (W 60 um, L 0.35 um) and its Miller share through the hold switches; about 105 fF is wiring. The feedback factor is about 0.14 rather than 0.17, and the noise estimate rises to 187 uVrms at tt.
+
+## Model and calibration
+
+- **Model residues drifted from the stage's by up to 12 mV, growing with the code.** Cause: the held-code characterisation ran both MDACs without the flash's ladder, whose 150 uA through the references' 10 ohm sources narrows the DAC reference by about 0.5 % in the stage, so every fitted offset missed 0.5 % of its DAC level. Fix: the held-code deck carries the ladder on the references; the agreement at tt fell from 11.9 mV to 0.03 mV.
+- **Every threshold search ended at the edge of its window.** Cause: inside an ngspice `foreach`, `alter @vdiff$k[pulse]` reads `$k[pulse]` as an index, so no input ever moved. Fix: the deck is written with one alter line a comparator.
+- **The search decks warned of non-increasing PWL points.** Cause: the edge times were printed with four digits, so a point and its 200 ps edge fell on one time. Fix: six digits.
+- **alpha settles in 13,000 to 15,000 conversions.** Cause: the reviewed regressor b_A - 255.5 averages about -64 and +64 over the two regions of an A segment, which couples alpha to the estimators. Not fixed; the tilt it leaves is a gain change, and the design review table keeps the remedy we see.

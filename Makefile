@@ -6,7 +6,7 @@ VIEW := schematic, half A extracted
 JOBS ?= 8
 UNIT_BENCHES := clkgen_unit bootstrap_unit dac_unit_unit ladder_unit comparator_unit ota_unit ota_gain bias_unit
 
-.PHONY: test staircase plotter sine segment cpu thresholds_rig units signoff clean model calbench calreset paper datasheet_plots
+.PHONY: test staircase plotter sine segment cpu thresholds_rig units signoff clean model calbench calreset calflow paper datasheet_plots
 
 # Measurement scripts against known answers and broken records
 test:
@@ -63,6 +63,10 @@ calbench:
 # Unknown output bits of the calibration logic after reset, in Icarus
 calreset:
 	tclsh benches/calreset.tcl
+
+# The calibration logic through the stock OpenROAD flow to its final report, in build/calflow
+calflow:
+	tclsh flow/calflow.tcl
 
 # The reference paper's test on the model: every unit capacitor off nominal by 0.5, 1 and 5 %
 paper: plotter

@@ -218,6 +218,16 @@ corner's parameters; the decks print their figures as `name = number`, and the T
 | comparator | comparator j = +7 on the whole ladder, 8 mV then 1 mV steps | `offset_mv` |
 | thresholds | the flash and ladder with one shared input and the MDACs' sampling loads; successive approximation to a 4 mV bracket, then a 1 mV ramp | `b_mid_err_mv`, `offset_rms_mv` |
 | noise | each half in sampling and in amplify, `.noise`, and the summing-node capacitance | `noise_uvrms` (an estimate) |
+| model (command) | the corner characterised on transistors, then the model and the calibration logic in Icarus over 20,000 conversions; the whole stage at 27 inputs at tt | `residue_err_mv`, `sndr_cal_db`, `sndr_uncal_db`, each segment's offset |
+| calbench (command) | the calibration logic around the model in Verilator, with planted offsets, gain mismatch, threshold errors and noise, overrange and saturation | `failures` |
+| calreset (command) | the calibration logic in Icarus with X on every input before reset | `unknown_bits` |
+| calflow (command) | the calibration logic through the stock OpenROAD flow on sky130hd, CORNERS = slow fast, 5 % derate, stopping before the flow's LVS | `setup_slack_ns`, `hold_slack_ns`, `violations` |
+
+The planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy:
+`startup_kick_drain` (bias start-up), `swapped_unit_references_b` (a DAC unit of half B with its
+references swapped, which the calibrated SNDR of the model catches), `swapped_reference_select`
+(a wiring slip in the mdac_a layout, caught by LVS) and four on the calibration logic that calbench
+catches: `cal_a_step_sign`, `cal_lms_on_delta`, `cal_13bit_words` and `cal_region2_by_kb`.
 
 ## Use
 
@@ -231,6 +241,11 @@ Two commands do all the set-up:
   (`CORNER=ss_cold make staircase` picks another corner) and writes
   `build/staircase/staircase_tt.png`. It installs gnuplot from Debian's packages where it is
   missing. With four cores free it takes about 7 minutes.
+
+`make model` runs the model bench at one corner (`CORNER=ss_hot make model`), `make calbench`,
+`make calreset` and `make calflow` run the logic's benches, and `make paper` repeats the reference
+paper's test of programmed capacitor errors on the model. `make datasheet_plots` draws the
+datasheet's curves from the run folders of the last `signoff run`.
 
 Longer runs are make targets, recorded in `doc/records.md`: `make crossings` (each block's own bench
 at the crossings of the specification's ranges), `make sine` (a near-Nyquist full-scale sine on the

@@ -80,3 +80,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Every threshold search ended at the edge of its window.** Cause: inside an ngspice `foreach`, `alter @vdiff$k[pulse]` reads `$k[pulse]` as an index, so no input ever moved. Fix: the deck is written with one alter line a comparator.
 - **The search decks warned of non-increasing PWL points.** Cause: the edge times were printed with four digits, so a point and its 200 ps edge fell on one time. Fix: six digits.
 - **alpha settles in 13,000 to 15,000 conversions.** Cause: the reviewed regressor b_A - 255.5 averages about -64 and +64 over the two regions of an A segment, which couples alpha to the estimators. Not fixed; the tilt it leaves is a gain change, and the design review table keeps the remedy we see.
+- **The calibrated output clipped a full-scale sine.** Cause: the first cut saturated the output to the code range 0 to 2047.5, and with segment 0 of each half as the reference the corrected transfer keeps the stage's own offset at the bottom of the range (about -5 LSB at ss_hot), so the sine's troughs clipped: 61.3 dB calibrated at ss_hot. Fix: the output saturates to -255.5 and 2303.5, the span of the halves' own words (66.0 dB), and calbench drives a second instance to that limit.

@@ -76,8 +76,11 @@ paper: plotter
 
 # The datasheet's plots from the run folders of the last `signoff run` of the stage
 datasheet_plots: plotter
+	mkdir -p build/datasheet
+	tclsh scripts/plot_staircase.tcl tt "half A extracted" build/datasheet/staircase.png build/signoff/cersplitstage/spec/staircase/tt_part_*
+	cp build/datasheet/staircase.png doc/staircase.png
 	tclsh scripts/plot_datasheet.tcl build/signoff/cersplitstage/spec tt "half A extracted" doc
-	for corner in ss_hot ss_cold; do tclsh scripts/plot_calibration.tcl $$corner build/signoff/cersplitstage/spec/model/$$corner doc; done
+	tclsh scripts/plot_calibration.tcl ss_hot build/signoff/cersplitstage/spec/model/ss_hot doc
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)

@@ -5,7 +5,7 @@ The plan was reviewed before design by readers who had no part in it, and again 
 landing, when the schematic was read and simulated block by block. Each reading worked concrete
 cases through the design and reported only faults that it could show. The tables keep each
 finding, its severity, the fix and the test or run that covers it. Figures marked CI come from the
-clean-clone ``.ci/run`` that the README's results table records; the others name their make target.
+clean-clone ``.ci/run`` that the datasheet records; the others name their make target.
 
 Findings on the plan
 --------------------

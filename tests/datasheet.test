@@ -50,4 +50,41 @@ test datasheet-missing {a missing values table fails} -body {
     exec tclsh [file join $root scripts datasheet_table.tcl] $limits /nonexistent/values.csv
 } -returnCodes error -match glob -result {*}
 
+# SEGMENT OFFSETS
+
+proc offsets_folder {lines} {
+    set spec [makeDirectory spec]
+    file mkdir [file join $spec model tt]
+    set handle [open [file join $spec model tt command.log] w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $spec
+}
+
+proc model_lines {} {
+    set lines {"noise: half A 187.0 uVrms" "sndr_cal_db = 66.4" "sndr_uncal_db = 61.1" "converge_conversions = 14848" "alpha = 0.9983"}
+    for {set i 0} {$i < 9} {incr i} {
+        if {$i < 8} {
+            lappend lines "offset_a${i}_lsb = [expr {-1.5 * $i}]"
+        }
+        lappend lines "offset_b${i}_lsb = [expr {2.25 * $i}]"
+    }
+    return $lines
+}
+
+test offsets-known {each half's offset goes to its own column and segment} -body {
+    set text [exec tclsh [file join $root scripts datasheet_offsets.tcl] [offsets_folder [model_lines]]]
+    set row [lmap cell [lrange [split [lindex [split $text "\n"] 5] |] 1 end-1] {string trim $cell}]
+    set last [lmap cell [lrange [split [lindex [split $text "\n"] 10] |] 1 end-1] {string trim $cell}]
+    list $row $last
+} -result {{3 -4.50 6.75} {8 {} 18.00}}
+
+test offsets-missing-figure {a model log without an offset fails} -body {
+    exec tclsh [file join $root scripts datasheet_offsets.tcl] [offsets_folder [lrange [model_lines] 0 end-1]]
+} -returnCodes error -match glob -result {*prints no offset_b8_lsb*}
+
+test offsets-garbled {an unreadable figure fails} -body {
+    exec tclsh [file join $root scripts datasheet_offsets.tcl] [offsets_folder [concat [model_lines] {"alpha2 = x1"}]]
+} -returnCodes error -match glob -result {*unreadable figure*}
+
 cleanupTests

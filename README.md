@@ -119,60 +119,23 @@ with the stage's at the end of amplify.
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit a435fd2 (2026-12-21), with half A's
-MDAC as its fresh Magic extraction (capacitance only) and every other block as its schematic with
-estimated wire loads. Every figure is a transistor-level ngspice run at the specification's corners
-(ss_hot and ss_cold at 1.7 V, ff_cold at 1.9 V), with fixed-seed mismatch at tt where the row asks
-for it. redundancy_linearity, redundancy_settling, stress and junction_bias are the project's own
-rows, at every corner. That run ended `SIGNOFF PASS` for mdac_a and failed for the stage on the
-one threshold sample described below.
+`doc/datasheet.md` holds every row of the specification with its figure at each corner, the
+segment offsets of both halves and the main curves, all from the clean-clone `.ci/run` of commit
+6d64627 (2026-12-21). In that run half A's MDAC is its fresh Magic extraction (capacitance only)
+and every other block its schematic with estimated wire loads. In short:
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| staircase_typical, `recon_err_mv` | at most 6 mV | 3.61 | | | | met |
-| staircase, `recon_err_mv` (worst of 4 parts) | at most 6 mV | 3.61 | 3.60 | 3.65 | 4.14 | met |
-| settling, `settle_err_mv` | at most 2 mV | 0.018 | 0.72 | 0.82 | 0.016 | met |
-| ota_phase_margin, `pm_deg` | at least 60 deg | 87.9 | 88.5 | 87.9 | 87.1 | met |
-| cmfb_phase_margin, `cmfb_pm_deg` | at least 45 deg | 85.7 | 85.3 | 86.8 | 86.5 | met |
-| bias_startup, `start_us` (1 us / 100 us ramp) | at most 5 us | 0.04 / 1.18 | 0.08 / 0.74 | 0.12 / 2.97 | 0.10 / 2.28 | met |
-| comparator_offset, sigma of 30 samples at tt | at most 10 mV | 4.41 | | | | met |
-| b_thresholds, `b_mid_err_mv` | at most 45 mV | 2.0 | 2.0 | 2.0 | 2.5 | met |
-| b_thresholds_mismatch, worst of 10 samples at tt | at most 45 mV | 18.5 (9 samples; sample 5 see below) | | | | met after the rerun below |
-| power, `power_mw` | at most 12 mW | 4.54 | | | | met |
-| noise, `noise_uvrms` (stretch, an estimate) | at most 180 uV | 187 | 199 | 111 | 174 | missed at tt and ss_hot (stretch) |
-| model_agreement, sndr_calibrated, calibration rows | | | | | | not built yet |
-| redundancy_linearity, `redundancy_inl_mv` | at most 2 mV | 0.13 | 0.39 | 0.14 | 0.06 | met |
-| redundancy_settling, `redundancy_settle_mv` | at most 2 mV | 0.05 | 0.27 | 0.20 | 0.02 | met |
-| stress, `stress_ratio` | at most 1 | 1.002 | 1.019 | 1.062 | 1.021 | not met, listed |
-| junction_bias, `forward_mv` | at most 300 mV | 288 | 252 | 253 | 332 | not met at ff_cold, listed |
-| mdac_a_phase_margin (`signoff/mdac_a.toml`), `pm_deg` | at least 60 deg | 88.1 | 88.8 | 88.6 | 87.3 | met |
-
-In that run the thresholds bench searched with a 1 mV ramp of six steps, and at mismatch sample 5
-the comparator for j = -7 was already high on the ramp's first step (0.5 mV below the bracket that
-the search had found), so that sample gave no value and the run failed. The ramp now takes eight
-steps from 1.5 mV below the bracket. The first five samples, tt and ss_cold were run again with it
-(`signoff sim`, schematic flash): every threshold came out as in the CI run, sample 5 read 18.0 mV,
-and `doc/records.md` gives their figures.
-
-The loop bench also prints the OTA tail's headroom (VDD - VCMI - Vsg of the input pair): 0.85 V at
-tt, 0.77 V at ss_hot, 0.61 V at ss_cold and 0.92 V at ff_cold, against the 0.2 V the review asks
-for. The noise figure adds, in power, the charge that the summing node holds when PH1E opens,
-calculated as kT times the summing-node capacitance that the deck measures, referred through Cs,
-and the amplifier's noise at the residue from `.noise`. Cs + Cf + Cp measures 1,465 fF on the
-extracted half A and 1,370 fF on half B at tt, so Cp is above the plan's 150 fF (a listed
-finding). The measured capacitance includes the input pair's Miller share through the hold
-switches, which grows where those switches are weak (1,933 fF at ss_hot).
-
-The stress row covers every device of half A's bootstrap drivers, sampling switches and DAC
-switches on both clock edges, with the inputs at 1.2 V and 0.6 V. A device's gate to bulk is left
-out while its channel is inverted, and source and drain to bulk are judged as junctions by their
-forward bias. The redundancy rows hold each half's lowest, middle and highest code while its input
-sweeps the residue to +-536 mV, the 472 mV of the redundancy budget plus three sigma of the OTA's
-input offset over the feedback factor.
-
-The staircase at tt, both halves' codes and residues, from the same run:
-
-![staircase](doc/staircase.png)
+- Every transistor row is met at every corner on that netlist, among them the staircase (worst
+  4.14 mV against 6 mV), settling (0.82 mV against 2 mV), the amplify loop's phase margin (87.1
+  deg or more), start-up (2.97 us or less), the comparator's offset sigma (4.41 mV), the B
+  thresholds (2.5 mV at the corners, 18.5 mV over ten mismatch samples) and power (4.54 mW).
+- The model agrees with the transistor stage within 0.03 mV at tt, and the calibrated SNDR is
+  66.0 dB at ss_hot and 67.5 dB at ss_cold (61.1 and 61.7 dB before calibration), so the
+  63 dB stretch row is met too.
+- The calibration logic passes its bench with no failure and its reset test with no unknown bit,
+  and routes with no violation and positive setup and hold slack at both library corners.
+- The project's own stress and junction_bias rows on the bootstrap are not met and stand as out
+  of reach after three recorded attempts; the noise estimate misses the stretch row at tt and
+  ss_hot.
 
 ## Layout of mdac_a
 
@@ -258,28 +221,34 @@ its code held), `make thresholds_rig` (each comparator with its own input on the
 
 Every ngspice run uses one thread. `make cpu` measures a whole-stage conversion at 12.4 s of CPU
 (1,362 Newton iterations) and a flash conversion at 6.8 s (1,285 iterations), at tt on the
-schematic, against 21 to 26 s and about 11 s before the clock generator and the comparator were
-redrawn. The targets were 10 s and 3 s, and both stay listed. With half A extracted, a whole-stage
-conversion costs more (the staircase's 17 conversions take about 6.5 minutes a part in CI).
+schematic, against targets of 10 s and 3 s, which stay listed. With half A extracted a whole-stage
+conversion costs more: the model bench's 28 whole-stage conversions at tt took 17 minutes, about
+36 s a conversion with other runs sharing the machine. The model bench took 21.9 CPU minutes at tt
+and 4.8 at ss_hot against the 8 aimed at (`/usr/bin/time` on `signoff sim`), listed as model_cpu.
 
-Wall minutes of each run in the clean-clone CI, eight at a time on 8 cores:
+Wall minutes of each run in the clean-clone CI of commit 6d64627, eight at a time on 8 cores:
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| staircase | 4 corners x 4 parts | 6.2 to 6.7 | 103 |
-| settling | 4 | 7.4 to 9.5 | 33 |
-| loop | 4 | 10.8 to 12.7 | 45 |
-| redundancy | 4 | 7.7 to 9.8 | 34 |
-| stress | 4 | 0.4 to 0.5 | 2 |
-| startup | 4 corners x 2 ramps | under 0.1 | 0.4 |
-| noise | 4 | 0.4 to 2.6 | 4 |
-| comparator | 30 samples | 0.5 to 0.7 | 16 |
-| thresholds | 4 corners + 10 samples | 21.6 to 29.4 | 342 |
-| mdac_loop (`signoff/mdac_a.toml`) | 4 | 3.6 to 3.9 | 15 |
-| planted start-up fault | 4 corners x 2 ramps | under 0.1 | 0.4 |
-| total | | | 594 |
+| staircase | 4 corners x 4 parts | 5.0 to 6.7 | 93 |
+| settling | 4 | 5.7 to 6.8 | 25 |
+| loop | 4 | 6.8 to 8.2 | 29 |
+| redundancy | 4 | 6.1 to 7.8 | 28 |
+| stress | 4 | 0.3 to 0.4 | 1.4 |
+| startup | 4 corners x 2 ramps | under 0.1 | 0.3 |
+| noise | 4 | 0.3 to 2.3 | 3.3 |
+| comparator | 30 samples | 0.2 to 0.5 | 10 |
+| thresholds | 4 corners + 10 samples | 22.4 to 27.7 | 337 |
+| model | tt, ss_hot, ss_cold | 3.4 to 22.1 | 30 |
+| calbench (Verilator, build included) | 1 | 0.2 | 0.2 |
+| calreset (Icarus) | 1 | under 0.1 | under 0.1 |
+| calflow (OpenROAD, two threads) | 1 | 33.7 | 34 |
+| total of the bench runs above | | | 591 |
 
-The whole `.ci/run` took 78.6 minutes of wall time on 8 cores, with two other simulations sharing
-the cores for most of it, against the 35-minute aim. The thresholds bench is the largest share:
-165 flash conversions a run at 14 runs, and its slowest run took 29.4 minutes, so the bench's own
-limit is 60 minutes. Its ramp has since grown by two conversions a threshold, about 18 % more.
+The six planted faults of the stage's configuration then took 7.4 minutes of wall time, and
+mdac_a's own configuration (DRC, LVS, extraction, mdac_loop at four corners and its layout fault)
+about 6 minutes. The whole `.ci/run` took 101.9 minutes on 8 cores against the 30-minute aim,
+close to the CI's own limit of 120 minutes. The stage's benches run in the
+order of their rows, so the flow of the calibration logic, whose rows come last, started 55
+minutes in and ended the stage's run 34 minutes later. The thresholds bench on the flash holds
+337 of the 591 run minutes.

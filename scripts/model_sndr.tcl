@@ -5,9 +5,9 @@ namespace eval model_sndr {}
 # Judges one model run folder: reads conversions.dat, writes convergence.dat and spectrum.dat
 # beside it and returns the figures as a dict of name and value, in print order.
 proc model_sndr::evaluate {folder} {
-    set text [measure::read_file [file join $folder conversions.dat] "model run record"]
-    set outputs [spectrum::outputs $text]
-    set table [spectrum::table $text]
+    set record [spectrum::parse_record [measure::read_file [file join $folder conversions.dat] "model run record"]]
+    set outputs [spectrum::outputs_of $record]
+    set table [spectrum::table_of $record]
     set calibrated [dict get $outputs calibrated]
     set uncalibrated [dict get $outputs uncalibrated]
 
@@ -42,7 +42,7 @@ proc model_sndr::evaluate {folder} {
     # TABLE AS THE RUN WENT
     set handle [open [file join $folder offsets.dat] w]
     puts $handle "# conversion offset_a0 .. offset_a7 offset_b0 .. offset_b8 (LSB) alpha"
-    foreach snapshot [spectrum::snapshots $text] {
+    foreach snapshot [dict get $record snapshots] {
         puts $handle [join $snapshot " "]
     }
     close $handle

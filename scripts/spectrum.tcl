@@ -366,12 +366,19 @@ proc spectrum::snapshots {text {expected {}}} {
     return [dict get [parse_record $text $expected] snapshots]
 }
 
+# The procedures below that take a record's text parse it first; a caller that needs more than
+# one of them parses once with parse_record and passes the result to the *_of form.
+
 # Calibrated output (the record's) and uncalibrated output, (D_A + D_B)/2 from the codes,
 # per conversion, as a dict of two lists.
 proc spectrum::outputs {text {expected {}}} {
+    return [outputs_of [parse_record $text $expected]]
+}
+
+proc spectrum::outputs_of {record} {
     set calibrated {}
     set uncalibrated {}
-    foreach row [dict get [parse_record $text $expected] conversions] {
+    foreach row [dict get $record conversions] {
         lassign $row k_a k_b b_a b_b out
         lappend calibrated $out
         lappend uncalibrated [expr {((256 * $k_a + $b_a - 127.5) + (256 * $k_b + $b_b - 255.5)) / 2.0}]
@@ -381,8 +388,12 @@ proc spectrum::outputs {text {expected {}}} {
 
 # The correction table at the end of the run: a dict of a (8 offsets, LSB), b (9) and alpha.
 proc spectrum::table {text {expected {}}} {
+    return [table_of [parse_record $text $expected]]
+}
+
+proc spectrum::table_of {record} {
     set found [dict create]
-    foreach entry [dict get [parse_record $text $expected] entries] {
+    foreach entry [dict get $record entries] {
         lassign $entry half index value
         set limit [dict get {a 7 b 8 alpha 0} $half]
         if {$index < 0 || $index > $limit} {

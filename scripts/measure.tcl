@@ -297,8 +297,18 @@ proc measure::input_noise {kt total_capacitance sampling_capacitance residue gai
 # the kit's units at this corner; the amplifier's part comes from .noise. The summing-node noise of
 # the sampling .noise is returned only: the weakly driven bottom plates of that operating point leave
 # Cs out of it. Returns a dict of half (a, b) to {total node parasitic held}, in V rms and F.
-proc measure::half_noise {text temp_celsius} {
+# The amplifier's noise is taken at the stage's own operating point only, so a half whose outputs sit
+# more than cm_tolerance (V) from VCM in amplify fails.
+proc measure::half_noise {text temp_celsius {cm_tolerance 0.005}} {
     set kt [expr {1.380649e-23 * ($temp_celsius + 273.15)}]
+    set common_mode [records $text common_mode]
+    require_fields $common_mode 2 common_mode
+    foreach half {A B} offset [lindex $common_mode end] {
+        if {abs($offset) > $cm_tolerance} {
+            error [format "half %s's outputs sit %.1f mV from VCM in amplify, beyond %.1f mV" \
+                $half [expr {1e3 * $offset}] [expr {1e3 * $cm_tolerance}]]
+        }
+    }
     lassign [lindex [records $text unit_capacitor] end] unit
     if {$unit < 50e-15 || $unit > 150e-15} {
         error "the unit capacitor reads [format %.3g $unit] F"

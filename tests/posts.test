@@ -438,9 +438,10 @@ test loop-no-half {a call without halves fails} -body {
 
 # NOISE
 
-# A noise log: 100 fF units, each half's summing node, sampled and amplified noise.
-proc noise_log {node_a residue_a node_b residue_b} {
-    return "unit_capacitor 1e-13\nsummary\nsumming_node a $node_a\nsumming_node b $node_b\nsampling a 1.5e-4\nsampling b 1.4e-4\namplify a $residue_a\namplify b $residue_b\n"
+# A noise log: 100 fF units, each half's summing node, sampled and amplified noise, and each half's
+# output common mode less VCM in amplify.
+proc noise_log {node_a residue_a node_b residue_b {common_mode {2e-6 -3e-6}}} {
+    return "unit_capacitor 1e-13\nsummary\nsumming_node a $node_a\nsumming_node b $node_b\nsampling a 1.5e-4\nsampling b 1.4e-4\ncommon_mode $common_mode\namplify a $residue_a\namplify b $residue_b\n"
 }
 
 # 1.15 pF held over 0.8 pF at 27 C is 122.1 uV; 400 uV at the residue over a gain of 4 adds 100 uV in power.
@@ -468,6 +469,26 @@ test noise-small-node {a summing node under ten units fails} -body {
 test noise-garbled {a garbled record fails} -body {
     run_post noise_post.tcl [regsub {amplify a 4e-4} [noise_log 1.15e-12 4e-4 1.15e-12 2e-4] {amplify a 4e-4x}]
 } -returnCodes error -match glob -result {*garbled*}
+
+test noise-common-mode-on {outputs 4 mV from VCM, inside the 5 mV allowed, give the same figure} -body {
+    figures [run_post noise_post.tcl [noise_log 1.15e-12 4e-4 1.15e-12 2e-4 {0.004 -0.004}]]
+} -result {noise_uvrms 158}
+
+test noise-common-mode-off {a trim search that stopped on its bound, both outputs 834 mV below VCM, fails} -body {
+    run_post noise_post.tcl [noise_log 1.15e-12 4e-4 1.15e-12 2e-4 {-0.834 -0.834}]
+} -returnCodes error -match glob -result {*half A's outputs sit -834.0 mV from VCM*}
+
+test noise-common-mode-b {half B alone 6 mV above VCM fails, and is named} -body {
+    run_post noise_post.tcl [noise_log 1.15e-12 4e-4 1.15e-12 2e-4 {1e-6 0.006}]
+} -returnCodes error -match glob -result {*half B's outputs sit 6.0 mV from VCM*}
+
+test noise-common-mode-missing {a log without the common-mode record fails} -body {
+    run_post noise_post.tcl [regsub {common_mode [^\n]*\n} [noise_log 1.15e-12 4e-4 1.15e-12 2e-4] {}]
+} -returnCodes error -match glob -result {*no common_mode record*}
+
+test noise-common-mode-short {a common-mode record with one half fails} -body {
+    run_post noise_post.tcl [noise_log 1.15e-12 4e-4 1.15e-12 2e-4 {1e-6}]
+} -returnCodes error -match glob -result {*common_mode record has 1 fields, not 2*}
 
 test noise-no-log {a missing log fails} -body {
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]

@@ -103,14 +103,18 @@ echo "sampling b $&held"
 
 * AMPLIFY
 * Bisect each common-mode trim until the outputs sit at VCM. The bounds live in shell variables
-* because every operating point opens a new plot.
+* because every operating point opens a new plot. The trim reaches -0.76 V at ss_cold, so the
+* bracket spans the supply either way; a search that still ends on a bound leaves the outputs off
+* VCM, and the post fails it.
 alterparam sampling = 0
 reset
-set low_a = -0.6
-set high_a = 0.6
-set low_b = -0.6
-set high_b = 0.6
-repeat 24
+let bound = @vdd[dc]
+set high_a = "$&bound"
+set high_b = "$&bound"
+let bound = -@vdd[dc]
+set low_a = "$&bound"
+set low_b = "$&bound"
+repeat 26
   let trim = ($low_a + $high_a)/2
   set trim_a = "$&trim"
   let trim = ($low_b + $high_b)/2

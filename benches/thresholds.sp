@@ -1,4 +1,4 @@
-thresholds: every flash threshold on the flash and ladder, by successive approximation then a 1 mV ramp
+thresholds: one part of the flash thresholds on the flash and ladder, by successive approximation then a 1 mV ramp
 .include ../design/flash.spice
 
 * SUPPLY AND REFERENCES
@@ -137,17 +137,20 @@ XLDECB7 DECB7 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 MF=1
 
 * SHARED INPUT
 * The control block rewrites VDIFF after every decision, so that each conversion's input ramps in
-* 200 ps about 10 ns into the amplify phase before it.
-VDIFF DIFF 0 pulse(-0.525 -0.525 0 200p 200p 1 2)
+* 200 ps about 10 ns into the amplify phase before it. The warm-up conversion sits at the part's
+* first nominal threshold.
+.param part=0
+VDIFF DIFF 0 pulse({-0.525*(1 - part)} {-0.525*(1 - part)} 0 200p 200p 1 2)
 BINP INP_SRC 0 V = {vcm} + 0.5*v(DIFF)
 BINN INN_SRC 0 V = {vcm} - 0.5*v(DIFF)
 RINP INP_SRC INP 50
 RINN INN_SRC INN 50
+VPART PART_INDEX 0 {part} $ read by the control block
 
 .option klu trtol=2
 
 .control
-save v(vdd) v(inp_src) v(inn_src)
+save v(vdd) v(diff) v(inp_src) v(inn_src) v(part_index)
 + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
 
@@ -156,14 +159,26 @@ save v(vdd) v(inp_src) v(inn_src)
 * input is set. Conversion 0 only settles the circuit. Each threshold takes 5 halvings of its
 * nominal +-64 mV, which leave a 4 mV bracket, then 8 steps of 1 mV from 1.5 mV below it, so a
 * decision that differs by up to 1.5 mV from the search's is still inside the ramp.
-let level = -0.525
 let m = 0
-let j = -7
 stop when time > 59n
-tran 1n 19.7u 0 4n
+tran 1n 10.7u 0 4n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
-foreach out tb0 ta0 tb1 ta1 tb2 ta2 tb3 ta3 tb4 ta4 tb5 ta5 tb6 ta6 tb7
+let level = v(diff)[last]
+
+* PART
+* Part 0 holds comparators j = -7 to 0 and part 1 j = 0 to +7. Both search comparator 0, the A
+* threshold between B's -1 and +1.
+let part = v(part_index)[last]
+if part = 0
+  set outputs = ( tb0 ta0 tb1 ta1 tb2 ta2 tb3 ta3 )
+  let j = -7
+else
+  set outputs = ( ta3 tb4 ta4 tb5 ta5 tb6 ta6 tb7 )
+  let j = 0
+end
+echo "part $&part"
+foreach out $outputs
   let low = j*75m - 64m
   let high = j*75m + 64m
   let step = 0

@@ -220,23 +220,43 @@ proc measure::ramp_threshold {inputs decisions} {
 # Distance of each B threshold (odd j) from midway between its A neighbours, or the full-scale edge.
 # thresholds holds the 15 measured thresholds for j = -7 to 7, in volts.
 proc measure::b_midpoint_errors {thresholds} {
-    variable full_scale
     if {[llength $thresholds] != 15} {
         error "15 thresholds are needed, not [llength $thresholds]"
     }
+    return [b_midpoint_errors_from -7 $thresholds]
+}
+
+# The same for consecutive thresholds from j = first on, each B threshold among them with both of
+# its neighbours there too.
+proc measure::b_midpoint_errors_from {first thresholds} {
+    variable full_scale
+    set last [expr {$first + [llength $thresholds] - 1}]
+    if {$first < -7 || $last > 7 || $last < $first} {
+        error "thresholds for j = $first to $last do not lie within -7 to 7"
+    }
     set errors {}
-    for {set j -7} {$j <= 7} {incr j 2} {
-        set below [expr {$j == -7 ? -$full_scale : [lindex $thresholds [expr {$j + 6}]]}]
-        set above [expr {$j == 7 ? $full_scale : [lindex $thresholds [expr {$j + 8}]]}]
-        lappend errors [expr {[lindex $thresholds [expr {$j + 7}]] - ($below + $above) / 2.0}]
+    for {set j $first} {$j <= $last} {incr j} {
+        if {$j % 2 == 0} {
+            continue
+        }
+        if {($j > -7 && $j - 1 < $first) || ($j < 7 && $j + 1 > $last)} {
+            error "B threshold $j lacks an A neighbour among j = $first to $last"
+        }
+        set below [expr {$j == -7 ? -$full_scale : [lindex $thresholds [expr {$j - 1 - $first}]]}]
+        set above [expr {$j == 7 ? $full_scale : [lindex $thresholds [expr {$j + 1 - $first}]]}]
+        lappend errors [expr {[lindex $thresholds [expr {$j - $first}]] - ($below + $above) / 2.0}]
+    }
+    if {![llength $errors]} {
+        error "no B threshold among j = $first to $last"
     }
     return $errors
 }
 
-proc measure::offsets {thresholds} {
+# Each threshold's distance from its nominal j x 75 mV, the first being comparator j = first.
+proc measure::offsets {thresholds {first -7}} {
     variable segment
     set result {}
-    set j -7
+    set j $first
     foreach threshold $thresholds {
         lappend result [expr {$threshold - $j * $segment}]
         incr j

@@ -185,6 +185,19 @@ test b-midpoint-count {fewer than 15 thresholds fail} -body {
     measure::b_midpoint_errors {0 1 2}
 } -returnCodes error -match glob -result {15 thresholds*}
 
+test b-midpoint-part {the thresholds of j = 0 to 7 judge B's +1 to +7, the last against the edge} -body {
+    set part [lrange [lreplace [nominal_thresholds] 14 14 0.545] 7 end]
+    lmap error [measure::b_midpoint_errors_from 0 $part] {format %.4f $error}
+} -result {0.0000 0.0000 0.0000 0.0200}
+
+test b-midpoint-part-neighbour {a B threshold without its A neighbour among the thresholds fails} -body {
+    measure::b_midpoint_errors_from -5 {-0.375 -0.3 -0.225}
+} -returnCodes error -match glob -result {B threshold -5 lacks an A neighbour*}
+
+test offsets-part {offsets of thresholds from j = 1 on are taken from their own nominals} -body {
+    format %.4f [lindex [measure::offsets {0.078 0.150} 1] 0]
+} -result 0.0030
+
 test offsets-rms {offsets from nominal and their rms} -body {
     set moved [lreplace [lreplace [nominal_thresholds] 0 0 -0.528] 14 14 0.529]
     format %.5f [measure::rms [measure::offsets $moved]]

@@ -232,10 +232,16 @@ test sine-wrong-bit {one wrong code bit with its true residue shows as a 150 mV 
 } -result 1
 
 # The deck's records for true thresholds (V, j = -7 to 7): five halvings of the nominal +-64 mV,
-# then eight 1 mV steps from 1.5 mV below the bracket.
-proc threshold_log {thresholds} {
+# then eight 1 mV steps from 1.5 mV below the bracket. With a part, only that part's comparators
+# (0: j = -7 to 0, 1: j = 0 to 7) after the deck's part record; without, all 15 as the rig gives them.
+proc threshold_log {thresholds {part {}}} {
     set log ""
-    for {set j -7} {$j <= 7} {incr j} {
+    lassign {-7 7} first last
+    if {$part ne ""} {
+        set log "part $part\n"
+        lassign [expr {$part ? {0 7} : {-7 0}}] first last
+    }
+    for {set j $first} {$j <= $last} {incr j} {
         set threshold [lindex $thresholds [expr {$j + 7}]]
         set low [expr {$j * 0.075 - 0.064}]
         set high [expr {$j * 0.075 + 0.064}]
@@ -269,8 +275,15 @@ proc shifted_thresholds {shift} {
     return $thresholds
 }
 
-proc threshold_figures {shift} {
-    set output [run_post thresholds_post.tcl [threshold_log [shifted_thresholds $shift]]]
+# The post's figures on one part of the flash deck, or on all 15 comparators read as the rig's
+# 8-step ramps when part is empty.
+proc threshold_figures {shift {part {}}} {
+    set log [threshold_log [shifted_thresholds $shift] $part]
+    if {$part eq ""} {
+        set output [run_post thresholds_post.tcl $log 8]
+    } else {
+        set output [run_post thresholds_post.tcl $log]
+    }
     regexp {b_mid_err_mv = (\S+)} $output -> error
     regexp {offset_rms_mv = (\S+)} $output -> offset
     return [list [format %.4f $error] [format %.4f $offset]]
@@ -301,11 +314,11 @@ test thresholds-worst-negative {the worst B error is negative, before or after a
 } -result {{6.0000 1.6330} {6.0000 1.6330}}
 
 test thresholds-no-crossing {a threshold beyond its search window leaves a ramp with no crossing} -body {
-    run_post thresholds_post.tcl [threshold_log [shifted_thresholds {1 0.070}]]
+    run_post thresholds_post.tcl [threshold_log [shifted_thresholds {1 0.070}]] 8
 } -returnCodes error -match glob -result {*threshold 1: the comparator never decides high*}
 
 test thresholds-high-at-start {a ramp that starts high fails} -body {
-    run_post thresholds_post.tcl [threshold_log [shifted_thresholds {-4 -0.070}]]
+    run_post thresholds_post.tcl [threshold_log [shifted_thresholds {-4 -0.070}]] 8
 } -returnCodes error -match glob -result {*threshold -4: the comparator is already high*}
 
 test thresholds-missing {a comparator without its ramp fails} -body {
@@ -315,23 +328,54 @@ test thresholds-missing {a comparator without its ramp fails} -body {
             append log $line\n
         }
     }
-    run_post thresholds_post.tcl $log
+    run_post thresholds_post.tcl $log 8
 } -returnCodes error -match glob -result {*found 112 records*}
 
 test thresholds-moved {a ramp step recorded under the wrong comparator fails} -body {
     regsub {ramp 6 } [threshold_log [shifted_thresholds {}]] {ramp 5 } log
-    run_post thresholds_post.tcl $log
+    run_post thresholds_post.tcl $log 8
 } -returnCodes error -match glob -result {*threshold 5 has 9 ramp steps, not 8*}
 
 test thresholds-garbled {a garbled record fails} -body {
     regsub {ramp 0 (\S+) } [threshold_log [shifted_thresholds {}]] {ramp 0 \1x } log
-    run_post thresholds_post.tcl $log
+    run_post thresholds_post.tcl $log 8
 } -returnCodes error -match glob -result {*garbled ramp record*}
 
 test thresholds-nan {a decision read as nan fails} -body {
     regsub {(ramp -2 \S+) \S+} [threshold_log [shifted_thresholds {}]] {\1 nan} log
-    run_post thresholds_post.tcl $log
+    run_post thresholds_post.tcl $log 8
 } -returnCodes error -match glob -result {*garbled ramp record*}
+
+# ONE PART OF THE FLASH
+
+test thresholds-part-own {each part judges its own comparators: B's -3 at 3 mV high reads in part 0 alone, rms over 8} -body {
+    list [threshold_figures {-3 0.003} 0] [threshold_figures {-3 0.003} 1]
+} -result {{3.0000 1.0607} {0.0000 0.0000}}
+
+test thresholds-part-edge {part 1 judges B's +7 against the full-scale edge} -body {
+    threshold_figures {7 -0.005} 1
+} -result {5.0000 1.7678}
+
+test thresholds-part-shared {comparator 0, in both parts, moves B's -1 in part 0 and B's +1 in part 1} -body {
+    list [threshold_figures {0 0.004} 0] [threshold_figures {0 0.004} 1]
+} -result {{2.0000 1.4142} {2.0000 1.4142}}
+
+test thresholds-part-worst {the worst B error of a part, before or after a smaller one of the other sign} -body {
+    list [threshold_figures {1 -0.006 5 0.002} 1] [threshold_figures {1 0.002 5 -0.006} 1]
+} -result {{6.0000 2.2361} {6.0000 2.2361}}
+
+test thresholds-part-missing {a flash log without its part record fails} -body {
+    run_post thresholds_post.tcl [regsub {^part 1\n} [threshold_log [shifted_thresholds {}] 1] {}]
+} -returnCodes error -match glob -result {*no part record*}
+
+test thresholds-part-unknown {a part other than 0 or 1 fails} -body {
+    run_post thresholds_post.tcl [regsub {^part 1} [threshold_log [shifted_thresholds {}] 1] {part 2}]
+} -returnCodes error -match glob -result {*part 2* is neither 0 nor 1*}
+
+test thresholds-part-foreign {a ramp record of a comparator outside the part fails} -body {
+    regsub {ramp 3 } [threshold_log [shifted_thresholds {}] 1] {ramp -3 } log
+    run_post thresholds_post.tcl $log
+} -returnCodes error -match glob -result {*comparator -3, outside j = 0 to 7*}
 
 test thresholds-no-log {a missing log fails} -body {
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] nowhere]

@@ -239,3 +239,134 @@ Cases from further readings
        remedy we see; it changes the reviewed scheme and is not built.
      - ``calbench`` checks the offsets after removing one common fitted tilt from conversion 6,000,
        and the tilt and alpha from conversion 16,000 (CI); the model rows (CI).
+
+Findings on the third landing
+-----------------------------
+
+The third reading ran the drawn and calibrated stage, its benches, the model and the logic on
+cases they were not designed on. Most of its fixes are not built in this release; those rows say
+so, and what stands meanwhile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 25
+     - On the extracted half A at ss_cold GATE has fallen to 0.20 V while boost_top is still at
+       2.03 V and the bottom plate floats, so XMprecharge sees 1.91 V; at ff_cold the same drain
+       forward-biases a junction by 0.33 V.
+     - serious
+     - Not built. The remedy is an ordered turn-off in which a slew-limited pull-down of the bottom
+       plate leads and GATE follows it down (see finding 42).
+     - ``stress`` and ``junction_bias`` (CI), unmet and listed in ``signoff/pending``.
+   * - 26
+     - With the bootstrap repaired on a trial schematic, PH2 and PH1E rise 112 and 163 mV above
+       VDD at ss_cold, because CLK switches the output-side PMOS of a NOR stack.
+     - serious
+     - Not built: a final inverter on every clock output, with CLK on supply-side devices.
+     - No row yet.
+   * - 27
+     - The CMFB resets its control node every sample with a sense share of 0.09, so the residues'
+       common mode sits 71 mV below VCM at ss_cold and takes five conversions to get there.
+     - moderate
+     - Not built: a CMFB that keeps its correction from sample to sample.
+     - No row yet; ``cmfb_phase_margin`` (CI) covers the present loop.
+   * - 28
+     - At ss, 85 C, 1.7 V with low passives the OTA's gain falls to 45.6 dB at +-472 mV.
+     - moderate
+     - Not built: the OTA sized for the constant-gm current at that crossing.
+     - ``make crossings`` (ota_gain), listed as crossing_passives_low.
+   * - 29
+     - At ss_cold PH1B rises 0.26 ns before BSP falls, so the shared input is shorted to the taps
+       and pulls them up to 58 mV towards mid-scale.
+     - moderate
+     - Not built: tap switches that close on a signal following GATE's discharge.
+     - ``thresholds`` at every corner (CI); the taps recover before the strobe.
+   * - 30
+     - A ramp whose decisions go back after their first high still gives a threshold, and no
+       search decision is checked against the threshold found.
+     - serious
+     - Not built.
+     - No test yet.
+   * - 31
+     - Uncalibrated SNDR is already 61.1 and 61.7 dB at the slow corners, above the 60 dB row, so
+       a calibration that does nothing passes it.
+     - serious
+     - Not built: tests of the SNDR script and a row on calibrated minus uncalibrated SNDR.
+     - The fault ``swapped_unit_references_b`` fails ``sndr_calibrated`` (CI).
+   * - 32
+     - A still input at +0.11 V walks alpha from 1.03 to 1.28 and the output by 16 LSB in
+       200,000 conversions.
+     - serious
+     - Not built: alpha's regressor less its region's running mean, updated only above 16 LSB,
+       with rounded shifts.
+     - No test yet.
+   * - 33
+     - calbench never rails one half alone, so a rail skip taken from one code only passes it.
+     - moderate
+     - Not built: phases at +-0.70 V and a code-driven case with B alone at a rail.
+     - No test yet.
+   * - 34
+     - Every agreement input lies within 25 mV of a fit input of the same code, so residues
+       beyond 240 mV are never compared.
+     - moderate
+     - Not built: agreement points 5 to 8 mV inside each threshold.
+     - ``model_agreement`` at tt (CI) on the present points.
+   * - 35
+     - No settling test puts the worst error in the half that was not swung, and B's residue
+       reaches only +-252 mV.
+     - moderate
+     - Not built.
+     - ``settling`` (CI) on the present steps.
+   * - 36
+     - CI took 102 to 107 of its 120 minutes at the landings, 269 of 472 CPU minutes in the
+       thresholds bench, with the flow started late.
+     - serious
+     - The locked rows list the longest runs first, and the thresholds bench runs in two parts of
+       eight comparators (``part`` 0: j = -7 to 0, 1: j = 0 to +7). A cheaper flash conversion,
+       shorter runs and a faster flow are not built.
+     - The clean-clone CI wall time in the README.
+   * - 37
+     - ngspice ignores MF on the kit's MIM capacitor, so every MF above 1 simulates one unit.
+     - serious
+     - Not built.
+     - No test yet.
+   * - 38
+     - Segment estimators started from zero at mu = 1/64 set a settling floor near 8,000
+       conversions, since a mid-scale region sees about 4 % of the conversions.
+     - moderate
+     - Not built: shorter steps on a region's first visits.
+     - No row yet.
+   * - 39
+     - Loaded with a step of 1, one stray conversion into a new region moves a still input's
+       output by 2 LSB.
+     - serious
+     - Not built (it applies to the fix of finding 38).
+     - No test yet.
+   * - 40
+     - A settling row at one fixed seed moves by a window or two from seed to seed.
+     - moderate
+     - Not built: the median over eight noise seeds.
+     - No row yet.
+   * - 41
+     - A region that is never visited keeps its step at 0, and nothing in the registers shows it.
+     - moderate
+     - Not built: readable visit counts.
+     - No test yet.
+   * - 42
+     - The plan's bootstrap turn-off, built as first written, lets enable beat the plate
+       pull-down, and its crowbar dips the shared input 250 to 280 mV after PH1E.
+     - serious
+     - Not built: the ordered sequence, with a later strobe or a faster turn-off.
+     - ``stress`` and ``junction_bias`` (CI), unmet and listed.
+   * - 43
+     - At ss_cold the noise trim search stopped on its bound, outputs 834 mV below VCM: half A
+       read 110.7, not 149.6 uV.
+     - moderate
+     - Trims bracketed over the supply; fails beyond 5 mV from VCM.
+     - ``noise`` (CI); ``tests/posts.test``.

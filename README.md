@@ -129,12 +129,16 @@ and every other block its schematic with estimated wire loads. In short:
   deg or more), start-up (2.97 us or less), the comparator's offset sigma (4.41 mV), the B
   thresholds (2.5 mV at the corners, 18.5 mV over ten mismatch samples) and power (4.54 mW).
 - The model agrees with the transistor stage within 0.03 mV at tt, and the calibrated SNDR is
-  66.0 dB at ss_hot and 67.5 dB at ss_cold (61.1 and 61.7 dB before calibration), so the
-  63 dB stretch row is met too.
+  66.0 dB at ss_hot (61.1 dB before calibration), so the 63 dB stretch row is met too. At
+  ss_cold the model bench at commit 735ad74 (`signoff sim`) gives 66.9 dB calibrated and 61.5 dB
+  before calibration.
 - The calibration logic passes its bench with no failure and its reset test with no unknown bit,
   and routes with no violation and positive setup and hold slack at both library corners.
 - The project's own stress and junction_bias rows on the bootstrap are not met and stand as out
-  of reach after three recorded attempts; the noise estimate misses the stretch row at tt and
+  of reach after three recorded attempts.
+- The noise estimate, from `.noise` with each half's outputs trimmed to VCM in amplify, is 187.0,
+  198.7, 149.6 and 174.2 uV at tt, ss_hot, ss_cold and ff_cold (worse half, `signoff sim` of the
+  noise bench at commit 735ad74, half A extracted), so it misses the 180 uV stretch row at tt and
   ss_hot.
 
 ## Layout of mdac_a
@@ -179,7 +183,7 @@ corner's parameters; the decks print their figures as `name = number`, and the T
 | stress | half A with the clock generator and bias, inputs at the ends of the range | `stress_ratio`, `forward_mv` |
 | startup | bias with its loads on 1 us and 100 us supply ramps | `start_us` |
 | comparator | comparator j = +7 on the whole ladder, 8 mV then 1 mV steps | `offset_mv` |
-| thresholds | the flash and ladder with one shared input and the MDACs' sampling loads; successive approximation to a 4 mV bracket, then a 1 mV ramp | `b_mid_err_mv`, `offset_rms_mv` |
+| thresholds | the flash and ladder with one shared input and the MDACs' sampling loads, in two parts of eight comparators (`part` 0: j = -7 to 0, 1: j = 0 to +7); successive approximation to a 4 mV bracket, then a 1 mV ramp | `b_mid_err_mv`, `offset_rms_mv` of the part's own comparators |
 | noise | each half in sampling and in amplify, `.noise`, and the summing-node capacitance | `noise_uvrms` (an estimate) |
 | model (command) | the corner characterised on transistors, then the model and the calibration logic in Icarus over 20,000 conversions; the whole stage at 27 inputs at tt | `residue_err_mv`, `sndr_cal_db`, `sndr_uncal_db`, each segment's offset |
 | calbench (command) | the calibration logic around the model in Verilator, with planted offsets, gain mismatch, threshold errors and noise, overrange and saturation | `failures` |

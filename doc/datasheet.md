@@ -76,11 +76,11 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, resistors and capacitors 
 | b_thresholds | at most 45 mV | 2 | 2 | 2 | 2.5 |  | met |
 | b_thresholds_mismatch | at most 45 mV |  |  |  |  | 18.5 | met |
 | power | at most 12 mW | 4.545 |  |  |  |  | met |
-| noise | at most 180 uV | 187 | 198.7 | 110.7 | 174.2 |  | missed (stretch) |
+| noise | at most 180 uV | 187 | 198.7 | 149.6 | 174.2 |  | missed (stretch) |
 | model_agreement | at most 3 mV | 0.03 |  |  |  |  | met |
-| sndr_calibrated | at least 60 dB |  | 65.98 | 67.54 |  |  | met |
-| sndr_calibrated_stretch | at least 63 dB |  | 65.98 | 67.54 |  |  | met |
-| sndr_uncalibrated | printed |  | 61.09 | 61.69 |  |  | printed |
+| sndr_calibrated | at least 60 dB |  | 65.98 | 66.87 |  |  | met |
+| sndr_calibrated_stretch | at least 63 dB |  | 65.98 | 66.87 |  |  | met |
+| sndr_uncalibrated | printed |  | 61.09 | 61.55 |  |  | printed |
 | calibration_bench | at most 0 | 0 |  |  |  |  | met |
 | calibration_reset | at most 0 | 0 |  |  |  |  | met |
 | calibration_setup_slack | at least 0 ns | 54.35 |  |  |  |  | met |
@@ -96,8 +96,10 @@ The table is written by `scripts/datasheet_table.tcl` from the run's `spec/value
 the worst figure of each corner under the row's own limit. It comes from the clean-clone
 `.ci/run` of commit 6d64627 (2026-12-21), which ended with `SIGNOFF OPEN` for the stage (open
 only on the stress and junction_bias rows listed in `signoff/pending`) and `SIGNOFF PASS` for
-mdac_a. The calibration rows are not transistor corners and show under tt. The noise row is a
-stretch row and gates nothing.
+mdac_a. Four ss_cold cells come from later runs at commit 735ad74 with `signoff sim`: the noise
+row from the noise bench (schematic, half A extracted), and the three SNDR rows from the model
+bench, whose parameters were simulated in the same run. The calibration rows are not transistor
+corners and show under tt. The noise row is a stretch row and gates nothing.
 
 The rows from staircase_typical to noise, and mdac_a_phase_margin, are the specification's.
 redundancy_linearity, redundancy_settling, stress and junction_bias are the project's own, at
@@ -111,8 +113,11 @@ calibration rows from the logic's own benches and the OpenROAD flow.
   or more at every corner against the 0.2 V that the design needs.
 - The noise figure is an estimate: the charge that the summing node holds when PH1E opens,
   kT times the summing-node capacitance that the deck measures, referred through Cs, added in
-  power to the amplifier's noise at the residue from `.noise`. Cs + Cf + Cp measures 1,465 fF on
-  the extracted half A at tt, so Cp is about 465 fF against the plan's 150 fF.
+  power to the amplifier's noise at the residue from `.noise`. The amplifier's part is taken with
+  each half's common-mode trim set so that its outputs sit within 5 mV of VCM, and a run that
+  cannot get there fails. Cs + Cf + Cp measures 1,465 fF on the extracted half A at tt, so Cp is
+  about 465 fF against the plan's 150 fF. Half B's estimate is 183.3, 195.2, 141.7 and 170.2 uV
+  at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of the noise bench at commit 735ad74).
 - The stress row covers every device of half A's bootstrap drivers, sampling and DAC switches on
   both clock edges, with the inputs at 1.2 V and 0.6 V. It is not met: at turn-off XMprecharge
   sees 1.91 V from gate to drain at ss_cold (1.06 times the limit), and a two-step discharge that first lowers
@@ -136,11 +141,11 @@ source resistance.
 | Segment | A, tt | A, ss_hot | A, ss_cold | B, tt | B, ss_hot | B, ss_cold |
 |---|---|---|---|---|---|---|
 | 0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| 1 | 3.19 | 3.56 | 3.38 | 3.69 | 3.56 | 3.38 |
-| 2 | 7.12 | 7.69 | 7.31 | 7.31 | 7.19 | 6.81 |
-| 3 | 10.62 | 11.56 | 10.88 | 11.00 | 10.81 | 10.19 |
-| 4 | 14.56 | 15.62 | 14.88 | 14.75 | 14.38 | 13.56 |
-| 5 | 18.62 | 19.88 | 18.94 | 18.44 | 18.00 | 17.06 |
+| 1 | 3.19 | 3.56 | 3.31 | 3.69 | 3.56 | 3.38 |
+| 2 | 7.12 | 7.69 | 7.31 | 7.31 | 7.19 | 6.75 |
+| 3 | 10.62 | 11.56 | 10.94 | 11.00 | 10.81 | 10.19 |
+| 4 | 14.56 | 15.62 | 14.94 | 14.75 | 14.38 | 13.62 |
+| 5 | 18.62 | 19.88 | 19.00 | 18.44 | 18.00 | 17.12 |
 | 6 | 21.88 | 23.50 | 22.50 | 22.12 | 21.56 | 20.50 |
 | 7 | 25.94 | 27.69 | 26.62 | 25.69 | 25.12 | 24.06 |
 | 8 |  |  |  | 29.44 | 28.75 | 27.38 |
@@ -149,10 +154,11 @@ source resistance.
 |---|---|---|---|---|
 | tt | 0.9983 | 14848 | 66.4 | 61.1 |
 | ss_hot | 0.9984 | 12800 | 66.0 | 61.1 |
-| ss_cold | 0.9981 | 13568 | 67.5 | 61.7 |
+| ss_cold | 0.9982 | 13568 | 66.9 | 61.5 |
 
 The model bench runs at the corners of its rows, tt, ss_hot and ss_cold, so ff_cold has no
-offsets. `scripts/datasheet_offsets.tcl` writes these two tables from the run's model folders. The convergence figure is read on windows that end every 256 conversions.
+offsets. `scripts/datasheet_offsets.tcl` writes these two tables from the run's model folders;
+the ss_cold columns and row come from the model bench at commit 735ad74 (`signoff sim`). The convergence figure is read on windows that end every 256 conversions.
 
 alpha settles slowly, because its regressor b_A - 255.5 is coupled to the estimators (design
 review finding 24). Until it has settled, both tables carry a small common tilt, which is a gain

@@ -67,6 +67,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Start-up figure read 0 for a dead bias.** Cause: settling was measured against the run's own final current. Fix: the conducting current comes from a separate operating point, checked against the design current (see the design review).
 - **A bias stuck off stopped the run instead of failing the row.** Cause: with the start-up kick miswired, the operating point at ff_cold landed on the zero-current state, and the start-up deck reported that as an ngspice error, which voids the run rather than failing the row. Fix: an operating point outside 10 to 30 uA counts as no conducting state, and the run prints the lower bound from 90 % supply to the end of the run.
 - **A test case missing from a clean clone.** Cause: `.gitignore` drops `*.log`, and the garbled staircase case was named `.log`. Fix: the case is a `.txt` file.
+- **The ss_cold noise estimate was taken 834 mV off the operating point.** Cause: the noise deck bisected each half's common-mode trim between -0.6 V and +0.6 V, the trim needed at ss_cold is about -0.76 V, so the search stopped on its bound with both halves' outputs 834 mV below VCM. `.noise` there gave 93 uV rms at half A's residue against 413 uV at the true point, and half A's estimate read 110.7 uV against 149.6 uV (B 100.8 against 141.7 uV). The post printed the common-mode line but never read it, and the model bench took its ss_cold noise from the same deck, so the datasheet's ss_cold calibration figures rested on the low estimate too (67.54 dB calibrated against 66.87 dB now). Fix: the noise figure fails when either half's outputs sit more than 5 mV from VCM, and the trims are bracketed over -VDD to +VDD. tt, ss_hot and ff_cold give the same figures as before.
 - **The sampling-phase .noise left Cs out.** Cause: at the operating point the bootstrapped switches have only about 0.85 V of gate drive, so the bottom plates are not held at AC ground and the summing node's noise reflects Cf and Cp alone. Fix: the held charge is taken as kT(Cs + Cf + Cp) with the kit's unit capacitor at the corner and Cp at its 150 fF budget; the summing-node figure is printed beside it.
 
 ## Open

@@ -370,3 +370,9 @@ so, and what stands meanwhile.
      - moderate
      - Trims bracketed over the supply; fails beyond 5 mV from VCM.
      - ``noise`` (CI); ``tests/posts.test``.
+   * - 44
+     - The datasheet gave 4.41 mV comparator sigma, one comparator's spread, while the flash's
+       comparators show 5.1 to 9.3 mV rms a sample.
+     - minor
+     - Datasheet and README state both figures.
+     - ``comparator`` (CI); the records' thresholds runs.

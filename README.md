@@ -128,6 +128,10 @@ and every other block its schematic with estimated wire loads. In short:
   4.14 mV against 6 mV), settling (0.82 mV against 2 mV), the amplify loop's phase margin (87.1
   deg or more), start-up (2.97 us or less), the comparator's offset sigma (4.41 mV), the B
   thresholds (2.5 mV at the corners, 18.5 mV over ten mismatch samples) and power (4.54 mW).
+- The comparator's 4.41 mV is the spread of comparator j = +7 over the row's 30 fixed seeds. In
+  the thresholds bench's mismatch samples at tt the flash's 15 comparators show an rms offset of
+  5.1 to 9.3 mV a sample, 4.4 mV of it systematic (the five samples in the records' section
+  Thresholds with the wider ramp, schematic flash).
 - The model agrees with the transistor stage within 0.03 mV at tt, and the calibrated SNDR is
   66.0 dB at ss_hot (61.1 dB before calibration), so the 63 dB stretch row is met too. At
   ss_cold the model bench at commit 735ad74 (`signoff sim`) gives 66.9 dB calibrated and 61.5 dB

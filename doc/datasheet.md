@@ -118,6 +118,13 @@ calibration rows from the logic's own benches and the OpenROAD flow.
   cannot get there fails. Cs + Cf + Cp measures 1,465 fF on the extracted half A at tt, so Cp is
   about 465 fF against the plan's 150 fF. Half B's estimate is 183.3, 195.2, 141.7 and 170.2 uV
   at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of the noise bench at commit 735ad74).
+- The comparator_offset figure, 4.41 mV, is the spread of one comparator, j = +7, over the row's
+  30 fixed seeds. In the thresholds bench's mismatch samples at tt the flash's 15 comparators
+  show an rms offset of 5.1 to 9.3 mV a sample, of which 4.4 mV is systematic (the same bench
+  without mismatch) and about 6.4 mV, in quadrature, comes from mismatch. These are the five samples of the
+  records' section Thresholds with the wider ramp (`signoff sim` of the thresholds bench on the
+  schematic flash and ladder). Budgets of the flash's errors and of the redundancy range should
+  use the flash's figure.
 - The stress row covers every device of half A's bootstrap drivers, sampling and DAC switches on
   both clock edges, with the inputs at 1.2 V and 0.6 V. It is not met: at turn-off XMprecharge
   sees 1.91 V from gate to drain at ss_cold (1.06 times the limit), and a two-step discharge that first lowers

@@ -103,7 +103,8 @@ Findings on the first landing
        ff_cold. Stress is not met: at turn-off GATE is still at IN + VDD while the plates and the
        discharge path move under it (1.91 V at ss_cold against 1.80 V), and at turn-on the bottom
        plate still dips below ground (1.99 V across XMbottom at ff_cold against 1.95 V). Both rows
-       are listed as unmet with their figures; a two-step discharge is the remedy we see.
+       are listed as unmet with their figures; the ordered turn-off of finding 25 is the remedy
+       we see.
    * - 9
      - Settling was judged on a 250 mV residue, and read 0 for a dead half.
      - serious

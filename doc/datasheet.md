@@ -121,14 +121,16 @@ calibration rows from the logic's own benches and the OpenROAD flow.
 - The comparator_offset figure, 4.41 mV, is the spread of one comparator, j = +7, over the row's
   30 fixed seeds. In the thresholds bench's mismatch samples at tt the flash's 15 comparators
   show an rms offset of 5.1 to 9.3 mV a sample, of which 4.4 mV is systematic (the same bench
-  without mismatch) and about 6.4 mV, in quadrature, comes from mismatch. These are the five samples of the
-  records' section Thresholds with the wider ramp (`signoff sim` of the thresholds bench on the
-  schematic flash and ladder). Budgets of the flash's errors and of the redundancy range should
-  use the flash's figure.
+  without mismatch) and about 6.4 mV, in quadrature, comes from mismatch. These are the five
+  samples of the records' section Thresholds with the wider ramp (`signoff sim` of the thresholds
+  bench on the schematic flash and ladder). Budgets of the flash's errors and of the redundancy
+  range should use the flash's figure.
 - The stress row covers every device of half A's bootstrap drivers, sampling and DAC switches on
   both clock edges, with the inputs at 1.2 V and 0.6 V. It is not met: at turn-off XMprecharge
-  sees 1.91 V from gate to drain at ss_cold (1.06 times the limit), and a two-step discharge that first lowers
-  GATE through the capacitor is the remedy we see. Three attempts are recorded.
+  sees 1.91 V from gate to drain at ss_cold (1.06 times the limit). Three attempts are recorded.
+  The remedy we see is the ordered turn-off of design review finding 25, in which a slew-limited
+  pull-down of the bottom plate leads and GATE follows it; lowering GATE through the capacitor
+  would take the plate below ground.
 - The redundancy rows hold each half's lowest, middle and highest code while its input sweeps the
   residue to +-536 mV, the 472 mV of the redundancy budget plus three sigma of the OTA's offset
   over the feedback factor.

@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Cascode over-stressed at turn-off.** Cause: the pull-down dragged the cascode source down faster than GATE fell (2.03 V at ss_cold). Fix: the cascode is twice the pull-down's width, so its source follows GATE down (1.88 V).
 - **Crowbar at turn-on (first attempt).** Cause: kill was PH1 inverted locally, so the discharge path still held GATE low for a gate delay after the boost capacitor was connected; the plates went to -0.7 V and XMrelease saw up to 2.6 V. Fix: a cross-coupled NOR pair makes enable and discharge that never overlap. The stress bench then still showed the bottom plate at -0.56 V and XMrelease at 2.4 V.
 - **Floating plate pair at turn-on (second attempt).** Cause: between XMbottom letting go and XMinput taking the plate to IN, the capacitor charges GATE from the plates' own small parasitics, so the pair falls by a large share of VDD. Fix tried: a slowly falling hold signal from enable for XMbottom. Its weak pull-down let the Miller kick of enable drive hold 0.13 V below ground, 1.98 V across its PMOS.
-- **Hold timing (third attempt).** Fix: hold is the inverse of kill_mid, which follows GATE up to VDD through the cascode, so XMbottom lets go once GATE is halfway up; XMbottom and XMkill are 8 um. Junction forward bias stays at 0.15 to 0.21 V at tt, ss_hot and ss_cold, 0.36 V at ff_cold. Still open: at turn-off the discharge cascode sees IN + Vth from drain to source (1.99 V at ss_cold, 1.94 V at ss_hot), the least that a single NMOS cascode with its gate at VDD allows, and the bottom plate still dips about 0.1 V below ground at turn-on (1.90 V at tt, 1.99 V at ff_cold across XMbottom). The remedy we see is a two-step discharge that first lowers GATE by VDD through the capacitor.
+- **Hold timing (third attempt).** Fix: hold is the inverse of kill_mid, which follows GATE up to VDD through the cascode, so XMbottom lets go once GATE is halfway up; XMbottom and XMkill are 8 um. Junction forward bias stays at 0.15 to 0.21 V at tt, ss_hot and ss_cold, 0.36 V at ff_cold. Still open: at turn-off the discharge cascode sees IN + Vth from drain to source (1.99 V at ss_cold, 1.94 V at ss_hot), the least that a single NMOS cascode with its gate at VDD allows, and the bottom plate still dips about 0.1 V below ground at turn-on (1.90 V at tt, 1.99 V at ff_cold across XMbottom). A two-step discharge that first lowers GATE by VDD through the capacitor was the remedy first seen, but it would drive the plate to Vin - VDD, below ground; the ordered turn-off of design review finding 25 replaces it.
 
 ## Comparator
 

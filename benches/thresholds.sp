@@ -11,7 +11,10 @@ VVCM VCM_SRC 0 {vcm}
 RVCM VCM_SRC VCM 10
 
 * CLOCK AND BIAS
-VCLK CLK_SRC 0 pulse(0 {vdd} 0 200p 200p 49.8n 100n)
+* The clock starts high, so that the operating point is taken while sampling, with the preamp
+* inputs and the MDAC summing nodes switched to their bias. Started low, it left the first
+* comparator of a part deciding 2 mV or more off its threshold in mismatch samples at tt.
+VCLK CLK_SRC 0 pulse({vdd} 0 50n 200p 200p 49.8n 100n)
 RCLK CLK_SRC CLK 50
 XCLK CLK PH1 PH1B PH1E PH1EB PH2 PH2B LATCH VDD 0 clkgen
 XBIAS IOTA_A IOTA_B IFLASH VCMI VPRE VDD 0 bias

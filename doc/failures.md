@@ -56,6 +56,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The thresholds search cost 36 CPU minutes a run with both MDACs as the flash's load.** Cause: the MDACs' OTAs and reference switches act only after the flash decides, yet set time steps. Fix: the bench hangs on the shared input what each MDAC loads it with while sampling (bootstraps, bottom-plate switches, capacitors, reset switch and the OTA's input gate), 18 minutes a run.
 - **A threshold run near signoff's 30-minute limit.** Cause: 165 flash conversions with the MDACs' sampling loads take 18 to 26 CPU minutes, more when eight runs share the cores. Fix: the bench's limit is 60 minutes.
 - **A threshold ramp that started above its threshold.** Cause: in the clean-clone CI, mismatch sample 5's comparator j = -7 decided low at -525.0 mV in the search but high at -525.5 mV on the ramp, which began only 0.5 mV below the bracket, so the run gave no threshold. Fix: the ramp begins 1.5 mV below the bracket and takes eight steps.
+- **The first comparator of a thresholds part decided off its threshold.** Cause: with the flash split into two parts, part 1 searches comparator 0 first, one conversion after the start, and with the clock starting low the operating point is taken in amplify. In three of ten mismatch samples at tt its first decision fell on the wrong side of a threshold 2 to 4 mV away, so the ramp began above it or ended below it and the run gave no threshold. Fix: the clock starts high, so the operating point is taken while sampling. Comparator 0 then reads the same in both parts in all ten samples, and part 0's figures are unchanged.
 - **A design run that started sixteen simulations.** Cause: `signoff sim` on a bench that a mismatch row uses runs that row's samples too. Fix: `--samples 0` while designing.
 - **The shared input moves the thresholds toward zero.** Found, not failed: with one input for all 15 comparators the thresholds sit up to 3 mV (tt) and 5 mV (ss_cold) nearer zero than with a separate input for each, the tap kickback and settling that the plan's 5 mV allowance covers.
 - **The summing-node capacitance read several picofarads.** Cause: a test current into one summing node also flows through the reset switch into VCMI, whose divider and decoupling add their own reactance. Fix: the current is pushed into one summing node and pulled from the other, which leaves VCMI at rest.

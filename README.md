@@ -120,9 +120,10 @@ with the stage's at the end of amplify.
 ## Results
 
 `doc/datasheet.md` holds every row of the specification with its figure at each corner, the
-segment offsets of both halves and the main curves, all from the clean-clone `.ci/run` of commit
-6d64627 (2026-12-21). In that run half A's MDAC is its fresh Magic extraction (capacitance only)
-and every other block its schematic with estimated wire loads. In short:
+segment offsets of both halves from the clean-clone `.ci/run` of commit 1a73afc (2026-12-22),
+and the main curves from that of commit 6d64627 (2026-12-21). In those runs half A's MDAC is its
+fresh Magic extraction (capacitance only) and every other block its schematic with estimated wire
+loads. In short:
 
 - Every transistor row is met at every corner on that netlist, among them the staircase (worst
   4.14 mV against 6 mV), settling (0.82 mV against 2 mV), the amplify loop's phase margin (87.1
@@ -133,17 +134,15 @@ and every other block its schematic with estimated wire loads. In short:
   5.1 to 9.3 mV a sample, 4.4 mV of it systematic (the five samples in the records' section
   Thresholds with the wider ramp, schematic flash).
 - The model agrees with the transistor stage within 0.03 mV at tt, and the calibrated SNDR is
-  66.0 dB at ss_hot (61.1 dB before calibration), so the 63 dB stretch row is met too. At
-  ss_cold the model bench at commit 735ad74 (`signoff sim`) gives 66.9 dB calibrated and 61.5 dB
-  before calibration.
+  66.0 dB at ss_hot and 66.9 dB at ss_cold (61.1 and 61.5 dB before calibration), so the 63 dB
+  stretch row is met too.
 - The calibration logic passes its bench with no failure and its reset test with no unknown bit,
   and routes with no violation and positive setup and hold slack at both library corners.
 - The project's own stress and junction_bias rows on the bootstrap are not met and stand as out
   of reach after three recorded attempts.
 - The noise estimate, from `.noise` with each half's outputs trimmed to VCM in amplify, is 187.0,
-  198.7, 149.6 and 174.2 uV at tt, ss_hot, ss_cold and ff_cold (worse half, `signoff sim` of the
-  noise bench at commit 735ad74, half A extracted), so it misses the 180 uV stretch row at tt and
-  ss_hot.
+  198.7, 149.6 and 174.2 uV at tt, ss_hot, ss_cold and ff_cold (worse half), so it misses the
+  180 uV stretch row at tt and ss_hot.
 
 ## Layout of mdac_a
 
@@ -234,29 +233,31 @@ conversion costs more: the model bench's 28 whole-stage conversions at tt took 1
 36 s a conversion with other runs sharing the machine. The model bench took 21.9 CPU minutes at tt
 and 4.8 at ss_hot against the 8 aimed at (`/usr/bin/time` on `signoff sim`), listed as model_cpu.
 
-Wall minutes of each run in the clean-clone CI of commit 6d64627, eight at a time on 8 cores:
+Wall minutes of each run in the clean-clone CI of commit 1a73afc, eight at a time on 8 cores,
+taken from the times of the files in each run folder:
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| staircase | 4 corners x 4 parts | 5.0 to 6.7 | 93 |
-| settling | 4 | 5.7 to 6.8 | 25 |
-| loop | 4 | 6.8 to 8.2 | 29 |
-| redundancy | 4 | 6.1 to 7.8 | 28 |
-| stress | 4 | 0.3 to 0.4 | 1.4 |
-| startup | 4 corners x 2 ramps | under 0.1 | 0.3 |
-| noise | 4 | 0.3 to 2.3 | 3.3 |
-| comparator | 30 samples | 0.2 to 0.5 | 10 |
-| thresholds | 4 corners + 10 samples | 22.4 to 27.7 | 337 |
-| model | tt, ss_hot, ss_cold | 3.4 to 22.1 | 30 |
-| calbench (Verilator, build included) | 1 | 0.2 | 0.2 |
+| thresholds | 2 parts x (4 corners + 10 samples) | 5.1 to 7.7 | 186 |
+| staircase | 4 corners x 4 parts | 2.6 to 3.4 | 47 |
+| settling | 4 | 3.6 to 3.7 | 15 |
+| loop | 4 | 3.1 to 3.7 | 13 |
+| redundancy | 4 | 2.5 to 4.0 | 12 |
+| stress | 4 | 0.1 to 0.2 | 0.6 |
+| startup | 4 corners x 2 ramps | under 0.1 | 0.1 |
+| noise | 4 | 0.2 to 1.0 | 1.6 |
+| comparator | 30 samples | 0.1 to 0.2 | 5.3 |
+| model | tt, ss_hot, ss_cold | 2.1 to 12.9 | 17 |
+| calbench (Verilator, build included) | 1 | 0.1 | 0.1 |
 | calreset (Icarus) | 1 | under 0.1 | under 0.1 |
-| calflow (OpenROAD, two threads) | 1 | 33.7 | 34 |
-| total of the bench runs above | | | 591 |
+| calflow (OpenROAD, two threads) | 1 | 17.7 | 18 |
+| total of the bench runs above | | | 315 |
 
-The six planted faults of the stage's configuration then took 7.4 minutes of wall time, and
+The stage's spec runs took 41.6 minutes of wall time, its six planted faults 2.7 minutes, and
 mdac_a's own configuration (DRC, LVS, extraction, mdac_loop at four corners and its layout fault)
-about 6 minutes. The whole `.ci/run` took 101.9 minutes on 8 cores against the 30-minute aim,
-close to the CI's own limit of 120 minutes. The stage's benches run in the
-order of their rows, so the flow of the calibration logic, whose rows come last, started 55
-minutes in and ended the stage's run 34 minutes later. The thresholds bench on the flash holds
-337 of the 591 run minutes.
+about 2 minutes. The whole `.ci/run` took 46.3 minutes on 8 cores against the 30-minute aim. The
+stage's benches start in the order of the locked rows, longest first, so the flow of the
+calibration logic started 20 minutes in. The thresholds bench holds 186 of the 315 run minutes.
+Run times on these machines vary with load: the same benches in the clean-clone CI of commit
+6d64627 took 591 run minutes, 337 of them in the thresholds bench as one run of 195 conversions a
+corner or sample, and 101.9 minutes in all.

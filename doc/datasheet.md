@@ -66,26 +66,26 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, resistors and capacitors 
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch at tt | Status |
 |---|---|---|---|---|---|---|---|
-| staircase_typical | at most 6 mV | 3.614 |  |  |  |  | met |
-| staircase | at most 6 mV | 3.614 | 3.6 | 3.649 | 4.142 |  | met |
-| settling | at most 2 mV | 0.018 | 0.719 | 0.8202 | 0.016 |  | met |
-| ota_phase_margin | at least 60 deg | 87.89 | 88.53 | 87.94 | 87.1 |  | met |
-| cmfb_phase_margin | at least 45 deg | 85.72 | 85.3 | 86.79 | 86.52 |  | met |
-| bias_startup | at most 5 us | 1.176 | 0.7388 | 2.965 | 2.277 |  | met |
-| comparator_offset | at most 10 mV |  |  |  |  | 4.413 | met |
-| b_thresholds | at most 45 mV | 2 | 2 | 2 | 2.5 |  | met |
 | b_thresholds_mismatch | at most 45 mV |  |  |  |  | 18.5 | met |
-| power | at most 12 mW | 4.545 |  |  |  |  | met |
-| noise | at most 180 uV | 187 | 198.7 | 149.6 | 174.2 |  | missed (stretch) |
+| b_thresholds | at most 45 mV | 2 | 2 | 2 | 2.5 |  | met |
+| calibration_setup_slack | at least 0 ns | 54.35 |  |  |  |  | met |
+| calibration_hold_slack | at least 0 ns | 0.1056 |  |  |  |  | met |
+| calibration_route | at most 0 | 0 |  |  |  |  | met |
 | model_agreement | at most 3 mV | 0.03 |  |  |  |  | met |
 | sndr_calibrated | at least 60 dB |  | 65.98 | 66.87 |  |  | met |
 | sndr_calibrated_stretch | at least 63 dB |  | 65.98 | 66.87 |  |  | met |
 | sndr_uncalibrated | printed |  | 61.09 | 61.55 |  |  | printed |
+| ota_phase_margin | at least 60 deg | 87.89 | 88.53 | 87.94 | 87.1 |  | met |
+| cmfb_phase_margin | at least 45 deg | 85.72 | 85.3 | 86.79 | 86.52 |  | met |
+| staircase_typical | at most 6 mV | 3.614 |  |  |  |  | met |
+| staircase | at most 6 mV | 3.614 | 3.6 | 3.649 | 4.142 |  | met |
+| power | at most 12 mW | 4.545 |  |  |  |  | met |
+| settling | at most 2 mV | 0.018 | 0.719 | 0.8202 | 0.016 |  | met |
+| comparator_offset | at most 10 mV |  |  |  |  | 4.413 | met |
+| noise | at most 180 uV | 187 | 198.7 | 149.6 | 174.2 |  | missed (stretch) |
+| bias_startup | at most 5 us | 1.176 | 0.7388 | 2.965 | 2.277 |  | met |
 | calibration_bench | at most 0 | 0 |  |  |  |  | met |
 | calibration_reset | at most 0 | 0 |  |  |  |  | met |
-| calibration_setup_slack | at least 0 ns | 54.35 |  |  |  |  | met |
-| calibration_hold_slack | at least 0 ns | 0.1056 |  |  |  |  | met |
-| calibration_route | at most 0 | 0 |  |  |  |  | met |
 | redundancy_linearity | at most 2 mV | 0.1337 | 0.387 | 0.141 | 0.06276 |  | met |
 | redundancy_settling | at most 2 mV | 0.054 | 0.266 | 0.199 | 0.018 |  | met |
 | stress | at most 1 | 1.002 | 1.019 | 1.062 | 1.021 |  | not met |
@@ -94,16 +94,14 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, resistors and capacitors 
 
 The table is written by `scripts/datasheet_table.tcl` from the run's `spec/values.csv` files, with
 the worst figure of each corner under the row's own limit. It comes from the clean-clone
-`.ci/run` of commit 6d64627 (2026-12-21), which ended with `SIGNOFF OPEN` for the stage (open
+`.ci/run` of commit 1a73afc (2026-12-22), which ended with `SIGNOFF OPEN` for the stage (open
 only on the stress and junction_bias rows listed in `signoff/pending`) and `SIGNOFF PASS` for
-mdac_a. Four ss_cold cells come from later runs at commit 735ad74 with `signoff sim`: the noise
-row from the noise bench (schematic, half A extracted), and the three SNDR rows from the model
-bench, whose parameters were simulated in the same run. The calibration rows are not transistor
-corners and show under tt. The noise row is a stretch row and gates nothing.
+mdac_a. The rows are in the order of the locked limits, longest runs first, then the project's
+own rows. The calibration rows are not transistor corners and show under tt. The noise row is a
+stretch row and gates nothing.
 
-The rows from staircase_typical to noise, and mdac_a_phase_margin, are the specification's.
 redundancy_linearity, redundancy_settling, stress and junction_bias are the project's own, at
-every corner. Mismatch rows draw fixed-seed samples at tt. Every figure of a transistor row comes
+every corner, and every other row is a locked row of the specification's. Mismatch rows draw fixed-seed samples at tt. Every figure of a transistor row comes
 from ngspice with half A's MDAC as its extraction (capacitance only) and the other blocks as
 schematics with estimated wire loads; mdac_a_phase_margin is half A alone on its extraction. The
 model rows come from the real-number model with parameters simulated in the same run, and the
@@ -117,7 +115,7 @@ calibration rows from the logic's own benches and the OpenROAD flow.
   each half's common-mode trim set so that its outputs sit within 5 mV of VCM, and a run that
   cannot get there fails. Cs + Cf + Cp measures 1,465 fF on the extracted half A at tt, so Cp is
   about 465 fF against the plan's 150 fF. Half B's estimate is 183.3, 195.2, 141.7 and 170.2 uV
-  at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of the noise bench at commit 735ad74).
+  at tt, ss_hot, ss_cold and ff_cold in the same run.
 - The comparator_offset figure, 4.41 mV, is the spread of one comparator, j = +7, over the row's
   30 fixed seeds. In the thresholds bench's mismatch samples at tt the flash's 15 comparators
   show an rms offset of 5.1 to 9.3 mV a sample, of which 4.4 mV is systematic (the same bench
@@ -166,8 +164,9 @@ source resistance.
 | ss_cold | 0.9982 | 13568 | 66.9 | 61.5 |
 
 The model bench runs at the corners of its rows, tt, ss_hot and ss_cold, so ff_cold has no
-offsets. `scripts/datasheet_offsets.tcl` writes these two tables from the run's model folders;
-the ss_cold columns and row come from the model bench at commit 735ad74 (`signoff sim`). The convergence figure is read on windows that end every 256 conversions.
+offsets. `scripts/datasheet_offsets.tcl` writes these two tables from the model folders of the
+clean-clone run of commit 1a73afc. The convergence figure is read on windows that end every 256
+conversions.
 
 alpha settles slowly, because its regressor b_A - 255.5 is coupled to the estimators (design
 review finding 24). Until it has settled, both tables carry a small common tilt, which is a gain
@@ -197,7 +196,7 @@ calibration gains only 2.4 dB, so the 1 dB criterion is met late by small wander
 
 ## Curves
 
-Every curve is drawn from the run folders of the same clean-clone run, by
+Every curve is drawn from the run folders of the clean-clone run of commit 6d64627, by
 `scripts/plot_staircase.tcl`, `scripts/plot_datasheet.tcl` and `scripts/plot_calibration.tcl`
 (`make datasheet_plots`), and the layout by `scripts/layout_png.py`. The transistor curves are at
 tt with half A extracted; the calibration curves are the model's at ss_hot.
